@@ -1,0 +1,29 @@
+# ==============================================================================
+# zo_majn_1.tcl  Mirror inverted-carry cell, Y = !maj(A, B, C)
+# ==============================================================================
+
+cell zo_majn_1 -height 1 -drive 1
+pins {A B C} {Y}
+function Y {!((A&B)|(C&(A|B)))}
+
+# Both networks are listed in diffusion order, so that every pair of
+# neighbours shares a contact: VGND A n2 B VGND B n1 A Y C n2.
+device MN4 nfet n2 A VGND -group nab
+device MN5 nfet n2 B VGND -group nab
+device MN2 nfet n1 B VGND -group nab
+device MN1 nfet Y  A n1   -group nab
+device MN3 nfet Y  C n2   -group nc
+
+device MP4 pfet p2 A VPWR -group pab
+device MP5 pfet p2 B VPWR -group pab
+device MP2 pfet p1 B VPWR -group pab
+device MP1 pfet Y  A p1   -group pab
+device MP3 pfet Y  C p2   -group pc
+
+group nab -fingers 1 -finger_width 0.5 -length 0.15 -free {fingers width} -stackable
+group nc  -fingers 3 -finger_width 0.5 -length 0.15 -free {fingers width}
+group pab -fingers 1 -finger_width 0.6 -length 0.15 -free {fingers width} -stackable
+group pc  -fingers 3 -finger_width 0.6 -length 0.15 -free {fingers width}
+
+sleep {A 0 B 0 C 0} {A 1 B 1 C 1} {A 1 B 0 C 0} {A 0 B 1 C 1}
+neighbour sky130_fd_sc_hd__maj3_1

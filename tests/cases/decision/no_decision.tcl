@@ -1,0 +1,6 @@
+# ==============================================================================
+# no_decision.tcl  Sizes without a decision command
+# ==============================================================================
+
+size n -fingers 1 -finger_width 0.42 -length 1
+size p -fingers 3 -finger_width 0.595 -length 0.15

@@ -1,0 +1,19 @@
+# ==============================================================================
+# continued.tcl  Continued lines, the last command at fault
+# ==============================================================================
+
+cell zo_case \
+    -height 1 \
+    -drive 1
+pins {A} {Y}; function Y {!A}
+
+device MN nfet Y A VGND -group n
+device MP pfet Y A VPWR -group p
+
+group n -fingers 1 \
+    -finger_width 0.42 -length 0.15 -free {
+        fingers
+        width
+    }
+group p -fingers 1 -finger_width 0.42 -length 0.15 \
+    -colour red

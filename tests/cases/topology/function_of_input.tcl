@@ -1,0 +1,14 @@
+# ==============================================================================
+# function_of_input.tcl  A function given for input A
+# ==============================================================================
+
+cell zo_case -height 1 -drive 1
+pins {A} {Y}
+function Y {!A}
+function A {Y}
+
+device MN nfet Y A VGND -group n
+device MP pfet Y A VPWR -group p
+
+group n -fingers 1 -finger_width 0.42 -length 0.15
+group p -fingers 1 -finger_width 0.42 -length 0.15

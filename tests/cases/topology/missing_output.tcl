@@ -1,0 +1,14 @@
+# ==============================================================================
+# missing_output.tcl  Output Z that no device uses
+# ==============================================================================
+
+cell zo_case -height 1 -drive 1
+pins {A} {Y Z}
+function Y {!A}
+function Z {A}
+
+device MN nfet Y A VGND -group n
+device MP pfet Y A VPWR -group p
+
+group n -fingers 1 -finger_width 0.42 -length 0.15
+group p -fingers 1 -finger_width 0.42 -length 0.15

@@ -1,0 +1,28 @@
+# ==============================================================================
+# draw.tcl  Magic batch entry: draw one cell from its decision
+# ==============================================================================
+
+# Magic ignores an uncaught error and exits 0, so every failure is caught
+# here and turned into a non-zero exit.
+if {[catch {
+    set root $env(ZONAL_ROOT)
+    lappend auto_path [file join $root zonal]
+    package require zonal::config
+    package require zonal::topology
+    package require zonal::decision
+    source [file join $root zonal layout.tcl]
+
+    set cell     $env(ZONAL_CELL)
+    set template [zonal::config::template [file join $root config template.tcl]]
+    set topology [zonal::topology::read [file join $root cells $cell.tcl] $template]
+    set decision [zonal::decision::read $env(ZONAL_DECISION)]
+    zonal::decision::check $decision $topology $template
+
+    cd $env(ZONAL_OUT)
+    set result [zonal::layout::draw $topology $decision $template]
+    puts "zonal: drew $cell, [expr {[dict get $result width] * 0.005}] um wide"
+} message]} {
+    puts stderr "zonal draw: $message"
+    exit 1
+}
+exit 0

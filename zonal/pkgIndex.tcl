@@ -1,0 +1,9 @@
+# ==============================================================================
+# pkgIndex.tcl  Package index of the zonal Tcl packages
+# ==============================================================================
+
+package ifneeded zonal::config   0.1 [list source [file join $dir config.tcl]]
+package ifneeded zonal::fingers  0.1 [list source [file join $dir fingers.tcl]]
+package ifneeded zonal::topology 0.1 [list source [file join $dir topology.tcl]]
+package ifneeded zonal::decision 0.1 [list source [file join $dir decision.tcl]]
+package ifneeded zonal::netlist  0.1 [list source [file join $dir netlist.tcl]]

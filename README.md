@@ -1,0 +1,35 @@
+# zonal-sizer
+
+zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Widths are meant to be chosen on the netlist that Magic extracts from each cell's own layout, so that diffusion and li1 parasitics are measured rather than guessed; that sizing loop is not built yet, and the present decisions are the topologies' start sizes.
+
+## Commands
+
+Two commands do all set-up and work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | The main job: writes the sizing decisions into `build/sizing/` and draws every cell's views under `build/views/` |
+| `make test` | Runs the main job if needed, the unit tests (`tclsh tests/all.tcl`, closing with `N passed, N failed`), then `signoff run signoff/zonal.toml` |
+
+`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. `make update-views` copies the built decisions and views over the committed ones under `views/`, whole folders at a time, and is run before a commit.
+
+## Tools
+
+The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up under `$PDK_ROOT`, Netgen, ngspice, KLayout, Icarus Verilog, Yosys and the sign-off command `signoff`. `.ci/run` installs the Debian packages (tcl, tcllib, make, git) and stops with a message when a tool that comes with the machine is missing. No package is substituted.
+
+`signoff` judges what the flow has built; the project builds nothing of its own to stand in for its checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of open items, which `.ci/run` prints.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | topology files, read by a safe interpreter |
+| `config/` | row template and cost weights |
+| `zonal/` | the Tcl packages, and the Magic batch scripts under `zonal/magic/` |
+| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`) |
+| `views/` | committed sizing decisions and views, all generated |
+| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `doc/` | design notes and the design review record |
+| `tests/` | tcltest files, the runner `tests/all.tcl`, and inputs under `tests/cases/` |
+
+The row geometry, the widest finger of each diffusion band and the reasons behind them are in `config/template.tcl`; the generator's rules are described in `doc/layout.rst`.
