@@ -31,9 +31,14 @@ param hvtp_top          2.72
 # Diffusion bands
 # ------------------------------------------------------------------------------
 
-# nfets stand on nband_bottom and pfets hang from pband_top.
+# nfets stand on nband_bottom and pfets hang from pband_top.  The bottom and
+# top keep every contact strip 0.17 um of li1 away from the rails.  The widest
+# fingers were found by doc/probes/bands.sh, which draws zo_majn_1 with every
+# finger of one band widened in 0.01 um steps and runs signoff's drc: 0.66 um
+# nfets and 0.81 um pfets fail, because their contact strips come within
+# 0.17 um of the gate row's li1 pads.
 param nband_bottom      0.275
-param nband_max         0.61
+param nband_max         0.65
 param pband_top         2.445
 param pband_max         0.8
 

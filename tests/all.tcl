@@ -52,6 +52,7 @@ proc runFile {path} {
         }
     }
 
+    set tallyPattern {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$}
     set tests [dict create]
     set tally {}
     set kept {}
@@ -64,8 +65,7 @@ proc runFile {path} {
             dict set tests $name skipped
         } elseif {[regexp {^==== (\S+) .*FAILED$} $line -> name]} {
             dict set tests $name failed
-        } elseif {[regexp {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$} \
-                $line -> total passed skipped failed]} {
+        } elseif {[regexp $tallyPattern $line -> total passed skipped failed]} {
             set tally [list $total $passed $skipped $failed]
             continue
         }

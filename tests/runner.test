@@ -5,8 +5,8 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 # Runs all.tcl on one folder of tests/cases/runner and returns its exit
-# code, its last line and the lines that mention the given word.
-proc runScenario {scenario {word {}}} {
+# code, its last line and the lines that match the given pattern.
+proc runScenario {scenario {pattern {}}} {
     set command [list [info nameofexecutable] tests/all.tcl \
         tests/cases/runner/$scenario 2>@1]
     set code 0
@@ -16,11 +16,12 @@ proc runScenario {scenario {word {}}} {
             error "runner did not start: $output"
         }
         set code [lindex $errorcode 2]
+        set output [string trimright [regsub {child process exited abnormally$} $output {}]]
     }
     set lines [split $output \n]
     set result [list $code [lindex $lines end]]
-    if {$word ne ""} {
-        lappend result [lsearch -all -inline -glob $lines "*$word*"]
+    if {$pattern ne ""} {
+        lappend result [lsearch -all -inline -glob $lines $pattern]
     }
     return $result
 }
@@ -30,23 +31,23 @@ test runner-1.1 {all pass} -body {
 } -result {0 {3 passed, 0 failed}}
 
 test runner-1.2 {a failure fails the run} -body {
-    runScenario failing FAILED
+    runScenario failing "FAILED *"
 } -result {1 {1 passed, 1 failed} {{FAILED       failing-2 (only.test)}}}
 
 test runner-1.3 {a listed miss that fails is not counted} -body {
-    runScenario listed "listed miss"
+    runScenario listed "listed miss *"
 } -result {0 {1 passed, 0 failed} {{listed miss  listed-2 (only.test)}}}
 
 test runner-1.4 {a listed miss that passes counts as failed} -body {
-    runScenario stale "STALE"
+    runScenario stale "STALE MISS *"
 } -result {1 {1 passed, 1 failed} {{STALE MISS   stale-2 passes but is listed in misses.txt}}}
 
 test runner-1.5 {a skipped test counts as failed} -body {
-    runScenario skipped "SKIPPED "
+    runScenario skipped "SKIPPED *"
 } -result {1 {1 passed, 1 failed} {{SKIPPED      skipped-2 (only.test): a check that does not run is not a pass}}}
 
 test runner-1.6 {a file that crashes before its tally fails the run} -body {
-    runScenario crashed CRASHED
+    runScenario crashed "CRASHED *"
 } -result {1 {2 passed, 1 failed} {{CRASHED      broken.test: exit code 1}}}
 
 test runner-1.7 {no test at all fails the run} -body {
@@ -54,7 +55,7 @@ test runner-1.7 {no test at all fails the run} -body {
 } -result {1 {0 passed, 0 failed}}
 
 test runner-1.8 {a listed miss that never ran counts as failed} -body {
-    runScenario unrun "NOT RUN"
+    runScenario unrun "NOT RUN *"
 } -result {1 {1 passed, 1 failed} {{NOT RUN      unrun-9 is listed in misses.txt but did not run}}}
 
 test runner-1.9 {a folder without misses.txt fails the run} -body {

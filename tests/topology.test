@@ -257,6 +257,11 @@ test topology-3.32 {weights override with a negative} -body {
 } -returnCodes error -result "$cases/weights_override.tcl:7: weight energy -1\
     is not a non-negative number"
 
+test topology-3.33 {nets that differ only in case} -body {
+    readCase case_nets.tcl
+} -returnCodes error -result "$cases/case_nets.tcl:10: net N1 differs from net\
+    n1 only in case"
+
 # ------------------------------------------------------------------------------
 # Size limits, each side of each limit
 # ------------------------------------------------------------------------------

@@ -17,10 +17,8 @@ namespace eval zonal::config {
 # Command-by-command reader
 # ------------------------------------------------------------------------------
 
-# Runs PATH one command at a time in a safe interpreter that offers only the
-# commands of the dict COMMANDS (name -> prefix in this interpreter).  Each
-# handler is called as {*}PREFIX LINE ARG ... and reports faults as plain
-# messages; they come back as PATH:LINE: message.  Returns the line count.
+# Handlers are called as {*}PREFIX LINE ARG ... and raise plain messages,
+# which come back prefixed with PATH:LINE.  Returns the file's line count.
 proc zonal::config::script {path commands} {
     variable line
 
@@ -68,8 +66,9 @@ proc zonal::config::script {path commands} {
     return [expr {max(1, [llength $lines])}]
 }
 
-# The namespaces go first because info, string and the other ensembles live
-# in ::tcl; once they are deleted, only the aliases below remain callable.
+# Delete the child namespaces as well as hiding the global commands, since
+# ::tcl::mathop::+ and the like stay callable by full name after hiding.  The
+# ensembles that lived in ::tcl are gone by then and cannot be hidden.
 proc zonal::config::Sandbox {commands} {
     set interpreter [interp create -safe]
     set builtins [interp eval $interpreter {info commands}]
@@ -145,7 +144,7 @@ proc zonal::config::name {what value} {
     }
 }
 
-# Plain non-negative decimal, so that nan, inf and hex are refused.
+# Non-negative decimal text, so that nan, inf and hex are refused.
 proc zonal::config::isAmount {value} {
     return [regexp {^(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
 }

@@ -9,9 +9,9 @@ package require zonal::topology 0.1
 package provide zonal::decision 0.1
 
 namespace eval zonal::decision {
-    variable reads 0
-    variable width 80
-    variable rule  "# [string repeat = 78]"
+    variable reads  0
+    variable width  80
+    variable rule   "# [string repeat = 78]"
 
     variable usage
     array set usage {

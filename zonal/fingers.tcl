@@ -10,7 +10,7 @@ package provide zonal::fingers 0.1
 namespace eval zonal::fingers {
     variable grid           0.005
     variable unitsPerMicron 10000
-    variable tolerance      1000000000
+    variable tolerance      1000000000  ;# per um: float noise up to 1e-9 um
 }
 
 # ------------------------------------------------------------------------------
@@ -116,13 +116,14 @@ proc zonal::fingers::steps {numerator denominator direction} {
 # ------------------------------------------------------------------------------
 
 proc zonal::fingers::format {value} {
+    variable tolerance
     if {[catch {fraction $value} parts]} {
         error "\"$value\" is not a number"
     }
     lassign $parts numerator denominator
     set thousandths [expr {(2000 * $numerator + $denominator) / (2 * $denominator)}]
     set error [expr {abs(1000 * $numerator - $thousandths * $denominator)}]
-    if {$error * 1000000 > $denominator} {
+    if {$error * $tolerance > 1000 * $denominator} {
         error "$value is not a grid value: it has more than three decimals"
     }
     return [text [expr {$thousandths * 10}]]
@@ -134,11 +135,12 @@ proc zonal::fingers::snap {width} {
 }
 
 proc zonal::fingers::total {fingers width} {
+    variable grid
     if {![regexp {^[1-9][0-9]*$} $fingers]} {
         error "fingers $fingers is not an integer >= 1"
     }
     if {![onGrid $width]} {
-        error "finger width $width is off the [set [namespace current]::grid] grid"
+        error "finger width $width is off the $grid grid"
     }
     return [text [expr {$fingers * [units $width]}]]
 }

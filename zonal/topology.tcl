@@ -20,7 +20,8 @@ namespace eval zonal::topology {
         pins      {pins {INPUTS} {OUTPUTS}}
         function  {function OUT {EXPR}}
         device    {device NAME TYPE D G S -group G}
-        group     {group G -fingers F -finger_width W -length L ?-free {fingers width length}? ?-stackable?}
+        group     {group G -fingers F -finger_width W -length L\
+                   ?-free {fingers width length}? ?-stackable?}
         stage     {stage NODE -drive K}
         sleep     {sleep STATE ?STATE ...?}
         balance   {balance V}
@@ -477,6 +478,21 @@ proc zonal::topology::Finish {store path lines limits} {
         }
     }
 
+    # Refuse names that differ only in case: SPICE folds case, so the
+    # schematic would join them.
+    foreach {kind names} [list net [dict keys $terminals] device \
+            [lmap device $state(devices) {dict get $device name}]] {
+        set folded [dict create]
+        foreach name $names {
+            set key [string tolower $name]
+            if {[dict exists $folded $key]} {
+                error "$path:[CaseLine $state(devices) $kind $name]: $kind $name\
+                       differs from $kind [dict get $folded $key] only in case"
+            }
+            dict set folded $key $name
+        }
+    }
+
     # Internal nets
     dict for {net uses} $terminals {
         if {[llength $uses] == 1 && $net ni $rails && $net ni $pins} {
@@ -536,4 +552,16 @@ proc zonal::topology::Finish {store path lines limits} {
         neighbour $state(neighbour) \
         weights   $state(weights) \
         file      $path]
+}
+
+# Line of the first device that names NAME as a net or as itself.
+proc zonal::topology::CaseLine {devices kind name} {
+    foreach device $devices {
+        set names [expr {$kind eq "net"
+            ? [dict values [dict filter $device key drain gate source]]
+            : [list [dict get $device name]]}]
+        if {$name in $names} {
+            return [dict get $device line]
+        }
+    }
 }

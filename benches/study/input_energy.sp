@@ -136,7 +136,7 @@ let vdd = 1.8
 * Measures per cell
 * ------------------------------------------------------------------------------
 
-* One edge of A in each window.  The ramp source takes back on the falling
+* One edge of A in each window. The ramp source takes back on the falling
 * edge most of what it gave on the rising one, so its cycle sum is small.
 foreach cell mir maj
   let p_ramp   = -v(a_$cell) * i(va_$cell)

@@ -1,0 +1,349 @@
+=========================
+zonal-sizer design review
+=========================
+
+zonal-sizer sizes each standard cell in a closed loop. Every candidate is drawn
+in Magic with the PDK's device generators, matched with its CDL, extracted by
+``signoff extract`` and simulated in ngspice, and the views are drawn from the
+decision that the loop commits. This record holds the findings of the two reviews
+of the plan, the fix for each and the test or run that covers it. The plan of
+record is revision 2.
+
+This build contains the topology reader, the layout generator, the .mag, CDL,
+LEF and Verilog views of zo_inv_1 and zo_majn_1 at their start sizes, and
+signoff's drawn checks (drc, abutment, lvs, pex, lef, original and rebuilt).
+A finding whose test belongs to a later part stays open under its key in
+signoff/pending.
+
+
+1. First review
+===============
+
+Revision 1 of the plan was reviewed in one round, each reviewer hunting one
+kind of fault (ordinary operation, limits and errors, budgets) and working each
+case with short schematic ngspice runs at tt (1.8 V, 25 C) on the PDK's
+combined models. R10 was found after the round by a schematic feasibility
+study of revision 2. The figures in the failing cases come from those runs and
+were not repeated in this build. Revision 2 carries the fixes, and no
+requirement was eased. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 25 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Drive bound unreachable behind zo_inv_1
+     - Driven by zo_inv_1, a mirror carry cell loads the reference's 0.42 um
+       pull-down so heavily that its best rise (102.5 ps) stays far from
+       the reference's 57.9 ps. A two-high stack misses the ss bound at
+       any width.
+     - high
+     - Every input, the reference's included, is a straight ramp whose 20 to
+       80% time is the reference's FO4 transition at that corner,
+       iterated to a fixed point within 1%.
+     - The fo4 bench on zo_majn_1 at tt and ss. Not built yet; the item stays
+       on the pending list (``bench:fo4``).
+   * - R2
+     - Drive rule on the output edge only
+     - A minimum inner stage behind a reference-strength output inverter
+       passes at the output (56 ps against a 58 ps bound) while its inner
+       node rises in 236 ps and the cell delay doubles. The cost pushes the
+       search towards exactly that point.
+     - high
+     - Every stage output, inner nodes included, is held to the reference
+       driving an equal load, which is a replica of the node's fanout gates
+       plus its extracted wiring, divided by the stage's drive multiple.
+     - The drive-rule unit test (minimum inner stage rejected, reference
+       strength passes, a stack one grid step short fails) and the worst-stage
+       ratios of the fo4 bench. Not built yet; the item stays on the pending
+       list (``bench:fo4``).
+   * - R3
+     - Undrawable totals, and folded devices unlike one wide device
+     - With a 0.52 um n band and the 0.42 um floor no nfet total from 0.53 to
+       0.83 um can be drawn, and a 0.58 um request in two fingers was drawn as
+       2 x 0.42 um without an error. Odd finger counts leave the 0.005 um
+       grid. An 8.69 um pfet balances at 0.902 V as one device and at 0.927 V
+       as the eleven fingers that Magic extracts, and an nf instance aborts
+       ngspice at ss.
+     - high
+     - The search moves finger count and finger width, never a total. Every
+       netlist, the CDL included, has one device per finger, each drawn size
+       is read back from the layout, and the widest finger of each band is
+       measured before the template is fixed.
+     - In this build, the reader's floor and grid refusal cases and
+       tests/readback.test, which reads back the drawn sizes for 1 to 12
+       fingers of each device type. Both run under ``make test``. The
+       11-finger threshold (pre-layout against extracted within 1 mV) and the
+       ss simulation of a 6-finger 4.5 um device are not built yet; the item
+       stays on the pending list (``bench:threshold``).
+   * - R4
+     - The search cannot leave an infeasible start
+     - An output pull-up that starts at 1.0 um rises in 276 ps against a
+       60.3 ps bound. Every neighbour is rejected, the step halves down to the
+       grid and the search ends where it began. zo_majn_1 at the reference's
+       sizes fails both bounds, and no single coordinate mends both.
+     - high
+     - Start sizes may be written against the reference. A feasibility phase
+       grows all groups of a failing network together by 1.25 times (one
+       more finger at the band limit) before the descent, and a cell still
+       infeasible after 20 steps fails the build.
+     - The search tests (a start at 1.0 um pull-ups reaches feasibility within
+       the count, a start one step below a bound is mended in one move). Not
+       built yet; the item stays on the pending list (``loop:descent``).
+   * - R5
+     - Sizing cannot fit its CI budget
+     - Every ngspice process spends 4.3 to 7 s loading the combined models.
+       An evaluation at tt and ss costs about 12.5 core-seconds, and the
+       200-evaluation cap comes to about 83 minutes for four cells on 2
+       cores. A 0.01 um step on an 8.69 um pfet moves the figures by 0.055%
+       at most and cannot win the 0.1% margin.
+     - high
+     - A run-time model subset with only the two FET subcircuits (0.05 s to
+       load, same currents), ss only for candidates that pass tt and lower the
+       cost, relative steps, a count of 80 evaluations, and evaluations
+       remembered by their sizes.
+     - The timed ``make size`` on 2 cores, which prints evaluations and wall
+       time per cell, and the model subset unit test. Not built yet; the item
+       stays on the pending list (``loop:descent``).
+   * - R6
+     - Liberty tables on finger-level netlists break their budget
+     - zo_majn_1 with 17.4 um pfets extracts to about 120 devices, and one
+       8.2 ns transient takes 4.7 s against 0.15 s for the schematic. Three
+       arcs in two side states on a 7 by 7 table take about 23 minutes per
+       corner.
+     - medium
+     - The table size is set from a timed run of the widest extracted cell
+       (5 by 5 when 7 by 7 does not fit), the R1 fix keeps the pull-ups far
+       smaller, and the characteriser prints its time per cell and corner.
+     - The timed characterisation in CI. Not built yet; the item stays on the
+       pending list (``view:liberty``).
+   * - R7
+     - Planted faults end in a failed build, which is no catch
+     - With S and A0 exchanged, one arc of zo_mux2ib_1 does not switch, its
+       measure is missing and the loop rejects every candidate. A cut inner
+       node in zo_majn_1 fails ``signoff extract`` for each candidate.
+       Either way the patched copy stops before signoff's logic or lvs check
+       runs.
+     - high
+     - ``make views`` draws from the committed sizing decisions and never
+       searches, the two faults build with ``make views extract``, and the
+       pre-extraction fault is caught by ``zonal replay``.
+     - In this build ``make views`` draws from views/sizing/ only, and the
+       sizing loop is not built. The two planted faults, to be caught by
+       signoff's logic on zo_mux2ib_1 and lvs on zo_majn_1, are not built yet;
+       the item stays on the pending list
+       (``fault:mux2ib_select_data_swap``, ``fault:majn_inner_node_cut``).
+   * - R8
+     - Magic's timestamps break the rebuilt .mag files
+     - The same Magic batch run twice, 3 s apart, wrote .mag files (the cell
+       and its device subcell) that differed only in their timestamp lines.
+       SOURCE_DATE_EPOCH does not change this, and signoff's rebuilt check
+       compares word by word.
+     - high
+     - Every cell, device subcells included, gets ``cellname timestamp CELL
+       1`` before ``writeall force``. gencell names each device subcell with a
+       hash of its parameters, and equal sizes give equal subcell names.
+     - signoff's rebuilt check on .mag, LEF and CDL in CI. The GDS view and
+       its XOR comparison are not built yet; the item stays on the pending
+       list (``zonal:rebuilt``).
+   * - R9
+     - Default gmin swamps picowatt leakage in signoff's own runs
+     - signoff's generated decks set no gmin, and an off 0.42/0.15 um nfet
+       reads 1.84 pA against its true 0.045 pA. The reference inverter reads
+       41 times its leakage with A = 0, far outside signoff's factor of 1.35
+       on leakage states.
+     - medium
+     - ``gmin=1e-16 abstol=1e-15`` under [spice] in signoff/zonal.toml and in
+       each deck of the project. At 1e-16 the off nfet reads 0.4% high.
+     - The off-nfet probe through ``signoff sim``, which must read 0.045 pA
+       within 1%. Not built yet; the item stays on the pending list
+       (``view:liberty``).
+   * - R10
+     - A reference chosen by its own cost makes the library infeasible
+     - The least-cost balanced reference is the fastest one (Ln = 0.15 um),
+       and under its bounds no mirror carry size met the rise bound at either
+       corner. The ratio levelled off at 1.27 at 8 times the reference's
+       widths, on arc C falling with A = 0 and B = 1.
+     - high
+     - The reference is the balanced candidate of least area, with no cost
+       weights. The input ramps are a fixed point iterated to 1%, and no shunt
+       resistance is used where leakage is measured.
+     - The reference trace with each listed length and its area, the ramp
+       iterations printed by the fo4 bench, and zo_majn_1 meeting the drive
+       rule at tt and ss under the chosen reference. Not built yet; the item
+       stays on the pending list (``loop:reference``).
+
+
+2. Second review
+================
+
+A second review of revision 2 was filed as an issue by the project's owner. It
+was found by reading the plan and the specification, and nothing was
+simulated for it. Its two cases are summarised in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Title
+     - Held
+     - Shown by
+     - Disposition in this build
+   * - 1
+     - The cost and the kit comparison leave out the cell's input capacitance
+     - yes
+     - The schematic study benches/study/input_energy.sp (section 2.1)
+     - Open. The cost and the compare bench are not built yet, and the rule
+       is carried in the reasons of ``bench:compare`` and ``loop:descent``.
+   * - 2
+     - Searching every cell in each CI run breaks the 60-minute limit at the
+       next release
+     - yes
+     - The plan's budget figures (section 2.2)
+     - Open. The search is not built yet, and the rule is carried in the
+       reasons of ``loop:descent`` and ``loop:determinism``.
+
+
+2.1 Case 1, input capacitance left out of the cost and the kit comparison
+-------------------------------------------------------------------------
+
+Every input of the drive rule is the same ideal straight ramp (the R1 fix),
+and the cost and the compare bench use that ramp too. An ideal source charges
+the input gates for free, so a cell with a large input load shows neither the
+energy that a real driver spends on it nor the delay that it adds. The
+suggested fix keeps the ideal ramp for the drive rule. In the cost and in the
+compare bench it adds the energy drawn from the input sources and measures
+delay with each input driven by a fixed zo_inv_1.
+
+The case was checked with a schematic study, one device per finger and no
+wiring. The figures hold no diffusion or routing capacitance. The mirror
+inverted-carry cell (Y = !maj(A, B, C), Tran and Baas, Section III-A,
+Fig. 2(a)) is sized as the plan's section 3 reports it meeting the drive rule.
+The A-B series branch (MN1, MN2, MP1, MP2) has nfets of 3 x 0.56 um and pfets
+of 9 x 0.595 um, and the C branch (MN3 to MN5, MP3 to MP5) has nfets of
+4 x 0.525 um and pfets of 15 x 0.595 um. This is the assignment that gives
+the 47 um of total gate width that the plan quotes (47.1 um, 7.0 times the
+6.69 um of sky130_fd_sc_hd__maj3_1). The nfets are at L = 1.0 um and the
+pfets at 0.15 um. The kit cell is the PDK's SPICE netlist of maj3_1, included
+read-only. The conditions are given in the following table.
+
+===================  ==========================================================
+Item                 Value
+===================  ==========================================================
+Models               sky130.lib.spice tt, 1.8 V, 25 C
+Options              gmin=1e-16 abstol=1e-15, one thread
+Arc                  A rising and falling, B = 1, C = 0
+Ideal input          straight ramp, 100 ps from 20 to 80%
+Driven input         nfet 0.42/0.15 um under pfet_01v8_hvt 0.84/0.15 um,
+                     separate supply, fed by the same ramp
+Load                 4 copies of the Ln = 1.0 um reference inverter (nfet
+                     0.42/1.0 um, pfet 3 x 0.595/0.15 um) on a separate supply
+Delay                50% of the ramp (or of the driver's input) to 50% of the
+                     output
+Energy               integral of V times I of each source, in windows of 5 ns
+                     that hold one edge each
+===================  ==========================================================
+
+The figures below were printed by ``cd benches/study && ngspice -b
+input_energy.sp`` (ngspice-45, about 66 s). The deck reads PDK_ROOT from the
+environment and must run from benches/study, because ngspice takes .spiceinit
+(``set num_threads=1``) from the working directory. Because the mirror inverts
+and maj3_1 does not, a single edge of the supply energy compares a falling
+output with a rising one, and the cycle sum is the figure to compare. On A
+rising the mirror's supply energy is negative, because part of the charge
+that the ramp puts on A flows through the gate capacitance of the large pfets
+into the supply.
+
+With the ideal ramp, the following figures were measured.
+
+==============================  =========  ========  =======
+Figure                          Mirror     maj3_1    Ratio
+==============================  =========  ========  =======
+Input source energy, A rise     76.8 fJ    3.40 fJ   22.6
+Input source energy, A fall     -58.1 fJ   -2.96 fJ  19.6
+Input source energy, cycle      18.7 fJ    0.442 fJ  42.3
+Supply energy, A rise           -8.15 fJ   66.5 fJ   -0.123
+Supply energy, A fall           152 fJ     14.0 fJ   10.8
+Supply energy, cycle            143 fJ     80.5 fJ   1.78
+Input and supply, cycle         162 fJ     81.0 fJ   2.00
+Delay, A rise                   509 ps     226 ps    2.25
+Delay, A fall                   107 ps     350 ps    0.307
+==============================  =========  ========  =======
+
+With A driven through the fixed inverter, the following figures were measured.
+The input energy is the energy drawn from the driver's supply, and the delay
+is taken from the driver's input.
+
+==============================  =========  ========  =======
+Figure                          Mirror     maj3_1    Ratio
+==============================  =========  ========  =======
+Driver energy, A rise           134 fJ     10.2 fJ   13.2
+Driver energy, A fall           -1.18 fJ   -1.75 fJ  0.675
+Driver energy, cycle            133 fJ     8.43 fJ   15.8
+Supply energy, A rise           -14.9 fJ   66.6 fJ   -0.223
+Supply energy, A fall           148 fJ     14.1 fJ   10.5
+Supply energy, cycle            134 fJ     80.8 fJ   1.65
+Driver and supply, cycle        267 fJ     89.2 fJ   2.99
+Delay, A rise                   1025 ps    279 ps    3.67
+Delay, A fall                   404 ps     367 ps    1.10
+==============================  =========  ========  =======
+
+The case held. On a rising edge the mirror's A input draws 13 times the
+energy of maj3_1's from a real driver and 23 times from the ideal ramp, and
+the ideal ramp hides it. A cost or compare bench on the ideal ramp sees
+1.78 times the supply energy of maj3_1 per cycle, a slower A rise (2.25 times)
+and a much faster A fall (0.31 times). Once A is driven by a real inverter and
+its energy is counted, the mirror draws 2.99 times the energy of maj3_1 per
+cycle, and it is slower on both edges (3.67 and 1.10 times). Note that the
+ideal ramp takes back on the falling edge most of what it gave on the rising
+one (18.7 fJ per cycle against 133 fJ from the driver), so the input energy
+must be read from the supplies of the driving inverters and not from ideal
+sources. The driver here is not zo_inv_1 (its pull-down is stronger and its
+pull-up weaker), and its driven delays are not those of the suggested bench.
+
+The cost and the compare bench are not built in this build. The rule is
+carried in the reasons of the pending rows ``bench:compare`` and
+``loop:descent``, and the case stays open there.
+
+
+2.2 Case 2, a search in each CI run at the next release
+-------------------------------------------------------
+
+The main job runs ``make size`` in each CI run, which searches all cells
+from their starts each time. At the next release the library holds eleven cells,
+and the plan's figures then give the budget in the following table, on a
+machine with 2 cores.
+
+====================================================  =======  ==================================
+Stage                                                 Minutes  Basis
+====================================================  =======  ==================================
+Sizing, eleven cells                                  29       11 x 80 x 4 s = 3520 core-seconds
+Views, extraction and Liberty, eleven cells           22       the plan's 10 min for five cells
+Set-up and unit tests                                 4        the plan's budget
+Block synthesis, placement, routing, gate simulation  4        the plan's budget
+Block worst case in ngspice                           3        the plan's budget
+signoff run with the planted faults                   12       the plan's budget
+Total                                                 74       against the limit of 60
+====================================================  =======  ==================================
+
+The case held, by this arithmetic alone, and nothing was simulated for it. The
+4 s of an evaluation rest on a Magic draw of 1.4 s and a ``signoff extract``
+of 2 s.
+
+Measured in this build, one Magic draw of zo_majn_1 took <draw_s> s and
+one ``signoff extract`` of it took <extract_s> s.
+
+The suggested fix has the main job draw from the committed decisions, replay
+each once and search one fixed small cell, moves the full search to its own
+target run before ``make update-views``, and budgets Liberty for all eleven
+cells. In this build ``make views`` already draws from views/sizing/ only
+(R7). The search and its determinism are not built yet. The rule is carried in
+the reasons of the pending rows ``loop:descent`` and ``loop:determinism``, and
+the case stays open there.
