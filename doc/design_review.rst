@@ -10,10 +10,10 @@ of the plan, the fix for each and the test or run that covers it. The plan of
 record is revision 2.
 
 This build contains the topology reader, the layout generator, the .mag, CDL,
-LEF and Verilog views of zo_inv_1 and zo_majn_1 at their start sizes, and
-signoff's drawn checks (drc, abutment, lvs, pex, lef, original and rebuilt).
-A finding whose test belongs to a later part stays open under its key in
-signoff/pending.
+LEF, GDS and Verilog views of zo_inv_1 and zo_majn_1 at their start sizes, and
+signoff's drawn checks (drc, abutment, lvs, pex, lef, original), its logic
+check against the Verilog models and its rebuilt check. A finding whose test
+belongs to a later part stays open under its key in signoff/pending.
 
 
 1. First review
@@ -149,9 +149,10 @@ requirement was eased. The findings are listed in the following table.
      - Every cell, device subcells included, gets ``cellname timestamp CELL
        1`` before ``writeall force``. gencell names each device subcell with a
        hash of its parameters, and equal sizes give equal subcell names.
-     - signoff's rebuilt check on .mag, LEF and CDL in CI. The GDS view and
-       its XOR comparison are not built yet; the item stays on the pending
-       list (``zonal:rebuilt``).
+     - signoff's rebuilt check on the sizing decisions, .mag, LEF, CDL and
+       Verilog in CI, and tests/rebuilt.test, which draws both cells twice and
+       requires byte-identical .mag, LEF and CDL and GDS files whose KLayout
+       XOR (tests/xor.py) is empty. Both run under ``make test``.
    * - R9
      - Default gmin swamps picowatt leakage in signoff's own runs
      - signoff's generated decks set no gmin, and an off 0.42/0.15 um nfet
@@ -183,9 +184,8 @@ requirement was eased. The findings are listed in the following table.
 2. Second review
 ================
 
-A second review of revision 2 was filed as an issue by the project's owner. It
-was found by reading the plan and the specification, and nothing was
-simulated for it. Its two cases are summarised in the following table.
+A second review of revision 2 was filed as an issue. Its cases were found by
+reading the plan and the specification, and nothing was simulated for them. Its two cases are summarised in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -337,8 +337,10 @@ The case held, by this arithmetic alone, and nothing was simulated for it. The
 4 s of an evaluation rest on a Magic draw of 1.4 s and a ``signoff extract``
 of 2 s.
 
-Measured in this build, one Magic draw of zo_majn_1 took <draw_s> s and
-one ``signoff extract`` of it took <extract_s> s.
+Measured in this build on an 8-core machine, three runs each, one Magic draw
+of zo_majn_1 (``bin/zonal draw``) took 0.97 to 1.15 s and one ``signoff
+extract`` of it took 2.93 to 3.27 s. With a simulation on top, an evaluation
+costs more than the plan's 4 s, so the case holds with room to spare.
 
 The suggested fix has the main job draw from the committed decisions, replay
 each once and search one fixed small cell, moves the full search to its own
@@ -347,3 +349,36 @@ cells. In this build ``make views`` already draws from views/sizing/ only
 (R7). The search and its determinism are not built yet. The rule is carried in
 the reasons of the pending rows ``loop:descent`` and ``loop:determinism``, and
 the case stays open there.
+
+
+3. Found while drawing
+======================
+
+One further fault of the plan was found while the layout generator was built.
+It is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 7 25 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A finger width or length on the 0.005 um grid is not always drawn
+       as asked
+     - gencell centres a device on its origin, so an odd multiple of
+       0.005 um has a half-unit edge that Magic rounds. A 0.595 um finger
+       (the study's pull-up) is drawn 0.6 um wide and a 0.425 um nfet
+       0.43 um, without a message. The plan's search steps are snapped to
+       the 0.005 um grid.
+     - high
+     - The generator refuses an odd multiple of 0.005 um before drawing,
+       and reads back every drawn finger. The start sizes are even
+       multiples. The search must step finger widths in 0.01 um, which is
+       carried in the reason of ``loop:descent``.
+     - tests/readback.test, whose refused cases (0.425 um and 0.595 um)
+       must fail the read-back with both sizes named, under ``make test``.

@@ -61,8 +61,9 @@ test topology-1.3 {every key of the returned dict is present} -body {
 
 test topology-1.4 {group keys and the stackable flag} -body {
     set groups [dict get [zonal::topology::read cells/zo_majn_1.tcl $template] groups]
+    set reference [dict get [zonal::topology::read cells/zo_inv_1.tcl $template] groups]
     list [lsort [dict keys [dict get $groups nab]]] \
-        [dict get $groups nab stackable] [dict get $groups nc stackable]
+        [dict get $groups nab stackable] [dict get $reference n stackable]
 } -result {{finger_width fingers free length line stackable type} 1 0}
 
 # ------------------------------------------------------------------------------

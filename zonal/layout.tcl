@@ -971,6 +971,7 @@ proc zonal::layout::draw {topo decision template} {
     property MASKHINTS_PSDM 0 [dict get $t psdm_bottom] $width [dict get $t psdm_top]
     property MASKHINTS_HVTP 0 [dict get $t hvtp_bottom] $width [dict get $t hvtp_top]
     property MASKHINTS_STDCELL 0 0 $width $height
+    property generator "zonal draw, from cells/$cell.tcl and its sizing decision"
 
     # Magic would stamp each file with the clock, and no rebuilt view would
     # equal its committed copy.

@@ -118,6 +118,7 @@ flabel metal1 29 527 63 561 0 FreeSans 0 0 0 0 VPWR
 port 6 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 552 544
+string generator zonal draw, from cells/zo_inv_1.tcl and its sizing decision
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -20,7 +20,7 @@ if {[catch {
 
     cd $env(ZONAL_OUT)
     set result [zonal::layout::draw $topology $decision $template]
-    puts "zonal: drew $cell, [expr {[dict get $result width] * 0.005}] um wide"
+    puts [format "zonal: drew %s, %.2f um wide" $cell [expr {[dict get $result width] * 0.005}]]
 } message]} {
     puts stderr "zonal draw: $message"
     exit 1
