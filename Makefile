@@ -8,7 +8,7 @@ SIZING ?= views/sizing
 ZONAL  := bin/zonal
 VIEWS  := mag cdl lef verilog
 
-.PHONY: all size views update-views test unit signoff clean force
+.PHONY: all setup size views update-views test unit signoff clean force
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -16,10 +16,13 @@ VIEWS  := mag cdl lef verilog
 
 # The sizing loop is not built yet, so size writes each topology's start
 # sizes as its decision.
-all:
+all: setup
 	@start=$$(date +%s); \
 	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing; status=$$?; \
 	echo "time main job: $$(( $$(date +%s) - start )) s"; exit $$status
+
+setup:
+	@bin/setup
 
 size:
 	rm -rf $(BUILD)/sizing

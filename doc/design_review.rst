@@ -19,8 +19,8 @@ belongs to a later part stays open under its key in signoff/pending.
 1. First review
 ===============
 
-Revision 1 of the plan was reviewed in one round, each reviewer hunting one
-kind of fault (ordinary operation, limits and errors, budgets) and working each
+The review of revision 1 ran in one round, in three parts that each hunted one
+kind of fault (ordinary operation, limits and errors, budgets) and worked each
 case with short schematic ngspice runs at tt (1.8 V, 25 C) on the PDK's
 combined models. R10 was found after the round by a schematic feasibility
 study of revision 2. The figures in the failing cases come from those runs and

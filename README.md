@@ -15,7 +15,7 @@ Two commands do all set-up and work on a fresh machine:
 
 ## Tools
 
-The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up under `$PDK_ROOT`, Netgen, ngspice, KLayout, Icarus Verilog, Yosys and the sign-off command `signoff`. `.ci/run` installs the Debian packages (tcl, tcllib, make, git) and stops with a message when a tool that comes with the machine is missing. No package is substituted.
+The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up under `$PDK_ROOT`, Netgen, ngspice, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys and the sign-off command `signoff`. `bin/setup`, which `make` runs first, installs the Debian packages (tcl, make, git) where they are missing and stops with a message when a tool that comes with the machine is missing. No package is substituted.
 
 `signoff` judges what the flow has built; the project builds nothing of its own to stand in for its checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of open items, which `.ci/run` prints.
 
