@@ -21,9 +21,10 @@ device MP1 pfet Y  A p1   -group pab
 device MP3 pfet Y  C p2   -group pc
 
 # The A-B stack is one group and the C branch with its A and B pair the
-# other, as in the sized mirror of the feasibility study.
-group nab -fingers 1 -finger_width 0.5 -length 0.15 -free {fingers width} -stackable
-group nc  -fingers 3 -finger_width 0.5 -length 0.15 -free {fingers width} -stackable
+# other, as in the sized mirror of the feasibility study, which met the drive
+# rule with nfets at L = 1.0 um and pfets at 0.15 um.
+group nab -fingers 1 -finger_width 0.5 -length 1    -free {fingers width length} -stackable
+group nc  -fingers 1 -finger_width 0.5 -length 1    -free {fingers width length} -stackable
 group pab -fingers 1 -finger_width 0.6 -length 0.15 -free {fingers width} -stackable
 group pc  -fingers 3 -finger_width 0.6 -length 0.15 -free {fingers width} -stackable
 

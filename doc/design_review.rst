@@ -354,8 +354,8 @@ the case stays open there.
 3. Found while drawing
 ======================
 
-One further fault of the plan was found while the layout generator was built.
-It is listed in the following table.
+Two further faults of the plan were found while the layout generator was
+built. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +382,21 @@ It is listed in the following table.
        carried in the reason of ``loop:descent``.
      - tests/readback.test, whose refused cases (0.425 um and 0.595 um)
        must fail the read-back with both sizes named, under ``make test``.
+   * - F2
+     - The sized mirror of the feasibility study cannot be drawn
+     - A series stack of several fingers (the A-B stack of zo_majn_1 at
+       3 x 0.56 um) repeats its inner node n1 on several contacts, so the
+       n band holds three nets that need met1 (n1, n2 and Y) over one
+       span. The generator has one outer and one inner met1 track in each
+       band, and ``zonal draw`` stops with "net n2: no free track in the n
+       band" for the study's sizes (nfets 3 x 0.56 and 4 x 0.52 um at
+       L = 1.0 um, pfets 9 and 15 x 0.6 um).
+     - high
+     - Not fixed in this build. Interleaving the fingers of a series stack
+       (B A A B ...) shares each inner node between a pair of fingers and
+       needs one gencell call per finger, which changes section 6 of the
+       plan and gets its own design review before it is built. Until then
+       the start sizes of zo_majn_1 keep single-finger stacks.
+     - tests/draw.test draws the study's sizes (``draw-sized-mirror``),
+       which fails and is listed in tests/misses.txt. The item stays on the
+       pending list (``cell:zo_majn_1``).

@@ -85,8 +85,9 @@ that the most neighbours share a contact, and the topology lists the devices
 in a diffusion order that allows it. The next column is placed at the
 position where its first contact lies exactly on the previous device's last
 one. Where that position would bring two gate bars closer than 0.21 um, or
-where the two bands ask for different positions, the sharing is dropped, the
-diffusions are spaced by 0.27 um, and the common net is wired.
+where the two bands ask for different positions (a long nfet under short
+pfets), the band that cannot share is spaced by 0.27 um of diffusion, and its
+two contacts of the common net are bridged in li1 over the gap.
 
 5. Wiring
 =========
@@ -122,14 +123,12 @@ The cells below were drawn at their start sizes by ``make`` and passed
 signoff's drc, abutment, lvs, pex, lef and original checks in the run that
 this revision's CI makes.
 
-==========  =========  =====================  ==============================
-Cell        Size, um   Kit neighbour, um      Start sizes
-==========  =========  =====================  ==============================
-zo_inv_1    2.76 x     inv_1, 1.38 x 2.72     n 1 x 0.42/1.0, p 3 x 0.6/0.15
-            2.72
-zo_majn_1   4.60 x     maj3_1, 3.68 x 2.72    n 1 and 3 x 0.5/0.15,
-            2.72                              p 1 and 3 x 0.6/0.15
-==========  =========  =====================  ==============================
+==========  ===========  ==================  =================================
+Cell        Size, um     Kit neighbour, um   Start sizes, fingers x W/L um
+==========  ===========  ==================  =================================
+zo_inv_1    2.76 x 2.72  inv_1, 1.38 x 2.72  n 1 x 0.42/1.0, p 3 x 0.6/0.15
+zo_majn_1   9.66 x 2.72  maj3_1, 3.68 x 2.72 n 1 x 0.5/1.0, p 1 and 3 x 0.6/0.15
+==========  ===========  ==================  =================================
 
 8. Not drawn yet
 ================
@@ -137,5 +136,7 @@ zo_majn_1   4.60 x     maj3_1, 3.68 x 2.72    n 1 and 3 x 0.5/0.15,
 The generator refuses, with a message, a double-height cell, a net that is
 both a gate and a source or drain (an inner node of a two-stage cell), a
 column whose nfet and pfet have different gates, and a second net on a track
-that is taken. zo_xor2b_1, zo_mux2ib_1 and the double-height cells need these
-and stay on the pending list.
+that is taken. zo_xor2b_1, zo_mux2ib_1 and the double-height cells need the
+first three and stay on the pending list. The last stops a series stack of
+several fingers, such as the sized mirror of the feasibility study (design
+review record, F2), and tests/draw.test keeps that case as a listed miss.

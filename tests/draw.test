@@ -27,4 +27,43 @@ test draw-unknown-cell "a cell with no topology file fails" -body {
         [file join $folder unknown] 2>@1}
 } -result 1
 
+test draw-sized-mirror "the feasibility study's sized mirror is drawn" -body {
+    set status [catch {exec $zonal draw zo_majn_1 [file join $root tests cases draw zo_majn_1_sized.tcl] \
+        [file join $folder sized] 2>@1} output]
+    list $status [llength [glob -nocomplain -directory [file join $folder sized] zo_majn_1.mag]]
+} -result {0 1}
+
+# ------------------------------------------------------------------------------
+# Topologies that this generator does not draw yet
+# ------------------------------------------------------------------------------
+
+proc refusals {} {
+    global root folder
+    set ::env(ZONAL_ROOT) $root
+    set ::env(ZONAL_OUT) [file join $folder refuse]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec magic -dnull -noconsole -rcfile $rc \
+        [file join $root tests magic refuse.tcl] < /dev/null 2>@1]
+    set results [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^case (\S+) (drawn|refused)(?: (.*))?$} $line -> name verdict message]} {
+            dict set results $name [list $verdict $message]
+        }
+    }
+    return $results
+}
+set refused [refusals]
+
+test draw-refuse-gate-contact "a net that is a gate and a drain is refused" -body {
+    dict get $refused zo_buf_case
+} -match glob -result {refused {*net X is both a gate and a source or drain*}}
+
+test draw-refuse-height "a double-height cell is refused" -body {
+    dict get $refused zo_tall_case
+} -match glob -result {refused {*double height*}}
+
+test draw-refuse-columns "a column whose gates differ is refused" -body {
+    dict get $refused zo_skew_case
+} -match glob -result {refused {*nfet gate A and pfet gate B differ*}}
+
 cleanupTests

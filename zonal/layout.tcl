@@ -181,10 +181,18 @@ proc zonal::layout::shapes {child type} {
         lassign $rect x1 y1 x2 y2
         lappend strips [expr {($x1 + $x2) / 2}]
     }
+    # A contact strip's li1 is the contact itself, which Magic stores as one
+    # type for both layers, and the li1 caps beyond its ends.
     set li {}
-    foreach rect [dict get $layers locali] {
+    foreach rect [concat [dict get $layers locali] [dict get $layers $contact]] {
         lassign $rect x1 y1 x2 y2
-        dict set li [expr {($x1 + $x2) / 2}] [list $y1 $y2]
+        set x [expr {($x1 + $x2) / 2}]
+        if {[dict exists $li $x]} {
+            lassign [dict get $li $x] low high
+            set y1 [expr {min($y1, $low)}]
+            set y2 [expr {max($y2, $high)}]
+        }
+        dict set li $x [list $y1 $y2]
     }
     set well {}
     if {[dict exists $layers nwell]} {
@@ -387,23 +395,34 @@ proc zonal::layout::place {columns geometry} {
             set spaced [expr {max($spaced, $before_edge + $diff_space - [lindex [dict get $shapes diff] 0])}]
         }
 
-        set values [lsort -unique [dict values $exact]]
-        if {[llength $values] == 1 && [lindex $values 0] >= $least} {
-            set x [lindex $values 0]
-        } else {
-            # sharing is dropped, so the band keeps its spacing and the
-            # common net is wired like any other
-            set x $spaced
-            foreach band [dict keys $exact] {
-                set device [dict get $column $band]
-                set shapes [dict get $geometry [dict get $device name]]
-                set before [dict get $last $band]
-                set before_shapes [dict get $geometry [dict get $before name]]
-                set before_edge [expr {[dict get $before x] + [lindex [dict get $before_shapes diff] 2]}]
-                set x [expr {max($x, $before_edge + $diff_space - [lindex [dict get $shapes diff] 0])}]
+        # A band that cannot share its contact exactly, because the other
+        # band or a gate pad asks for more room, is spaced and bridged in li1.
+        set bound [dict create]
+        foreach band [dict keys $exact] {
+            set device [dict get $column $band]
+            set shapes [dict get $geometry [dict get $device name]]
+            set before [dict get $last $band]
+            set before_shapes [dict get $geometry [dict get $before name]]
+            set before_edge [expr {[dict get $before x] + [lindex [dict get $before_shapes diff] 2]}]
+            dict set bound $band [expr {$before_edge + $diff_space - [lindex [dict get $shapes diff] 0]}]
+        }
+        set x ""
+        foreach candidate [lsort -integer -unique [dict values $exact]] {
+            if {$candidate < $spaced} continue
+            set fits 1
+            dict for {band value} $exact {
+                if {$value != $candidate && $candidate < [dict get $bound $band]} { set fits 0 }
             }
-            foreach band [dict keys $exact] {
+            if {$fits} { set x $candidate; break }
+        }
+        if {$x eq ""} {
+            set x $spaced
+            foreach value [dict values $bound] { set x [expr {max($x, $value)}] }
+        }
+        dict for {band value} $exact {
+            if {$value != $x} {
                 dict set column $band share 0
+                dict set column $band bridge 1
             }
         }
 
@@ -437,17 +456,21 @@ proc zonal::layout::shift {columns offset} {
     return $out
 }
 
-# Contacts of both bands, with shared ones merged
-proc zonal::layout::strips {columns geometry template} {
+# Contacts of both bands, with shared ones merged.  A bridged contact joins
+# the previous device's last one, and the li1 bridge between them is listed.
+proc zonal::layout::strips {columns geometry} {
     variable cut
     set out {}
+    set bridges {}
     foreach band {n p} {
         set seen [dict create]
+        set previous ""
         foreach column $columns {
             if {![dict exists $column $band]} continue
             set device [dict get $column $band]
             set shapes [dict get $geometry [dict get $device name]]
             set y [dict get $device y]
+            set first 1
             foreach offset [dict get $shapes strips] net [dict get $device nets] {
                 set x [expr {[dict get $device x] + $offset}]
                 lassign [dict get [dict get $shapes li] $offset] y1 y2
@@ -455,6 +478,20 @@ proc zonal::layout::strips {columns geometry template} {
                 foreach other [dict keys $seen] {
                     if {abs($other - $x) < $cut} { set key $other }
                 }
+                if {$first && [dict exists $device bridge] && [dict get $device bridge]} {
+                    set joined [dict get $seen $previous]
+                    if {[dict get $joined net] ne $net} {
+                        error "bridge at $x joins [dict get $joined net] and $net"
+                    }
+                    lappend bridges [list $band $previous $x \
+                        [expr {max([dict get $joined bottom], $y + $y1)}] \
+                        [expr {min([dict get $joined top], $y + $y2)}]]
+                    set first 0
+                    set previous $key
+                    continue
+                }
+                set first 0
+                set previous $key
                 if {[dict exists $seen $key]} {
                     if {[dict get $seen $key net] ne $net} {
                         error "contact at $x joins [dict get $seen $key net] and $net"
@@ -469,7 +506,7 @@ proc zonal::layout::strips {columns geometry template} {
             lappend out [dict get $seen $key]
         }
     }
-    return $out
+    return [list $out $bridges]
 }
 
 # ------------------------------------------------------------------------------
@@ -829,6 +866,17 @@ proc zonal::layout::draw {topo decision template} {
     if {[dict get $topo height] != 1} {
         error "$cell: double height is not drawn by this generator yet"
     }
+    set contacts {}
+    foreach device [dict get $topo devices] {
+        lappend contacts [dict get $device drain] [dict get $device source]
+    }
+    foreach device [dict get $topo devices] {
+        if {[dict get $device gate] in $contacts} {
+            error "$cell: net [dict get $device gate] is both a gate and a source or drain,\
+                   which this generator does not join yet"
+        }
+    }
+
     load $cell -force
     snap internal
     box 0 0 0 0
@@ -887,7 +935,7 @@ proc zonal::layout::draw {topo decision template} {
 
     # the first output contact goes on a routing track
     set outputs [dict get $topo outputs]
-    set strips [strips $columns $geometry $t]
+    lassign [strips $columns $geometry] strips bridges
     set anchor ""
     foreach strip $strips {
         if {[dict get $strip net] eq [lindex $outputs 0]} { set anchor [dict get $strip x]; break }
@@ -896,7 +944,7 @@ proc zonal::layout::draw {topo decision template} {
     set site [dict get $t site_width]
     set offset [expr {(([dict get $t track_offset] - $anchor) % $site + $site) % $site}]
     set columns [shift $columns $offset]
-    set strips [strips $columns $geometry $t]
+    lassign [strips $columns $geometry] strips bridges
 
     # width from the rightmost shape
     set right 0
@@ -926,6 +974,10 @@ proc zonal::layout::draw {topo decision template} {
     # wiring
     set plan [route $strips $columns $outputs]
     rails $width $t
+    foreach bridge $bridges {
+        lassign $bridge band x1 x2 y1 y2
+        paint_box locali [expr {$x1 - $cut / 2}] $y1 [expr {$x2 + $cut / 2}] $y2
+    }
     draw_wires $plan $strips $t
     set pads [draw_gates $plan $t]
 

@@ -33,16 +33,16 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
-rect 98 358 132 381
+rect 98 358 132 493
 rect 202 365 236 527
-rect 306 358 340 381
+rect 306 358 340 493
 rect 410 365 444 527
 rect 150 274 392 290
 rect 184 240 254 274
 rect 288 240 358 274
 rect 150 224 392 240
 rect 121 51 155 156
-rect 387 17 421 67
+rect 387 17 421 143
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -106,7 +106,7 @@ box -221 -122 221 122
 << labels >>
 flabel locali 213 240 247 274 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
-flabel locali 121 51 155 76 0 FreeSans 0 0 0 0 Y
+flabel locali 121 80 155 114 0 FreeSans 0 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 29 -17 63 17 0 FreeSans 0 0 0 0 VGND
 port 3 nsew ground bidirectional

@@ -3,71 +3,65 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1260 1842 2548 1852
-rect -1298 -999 2586 1842
-rect -1260 -1308 2548 -999
+rect -1260 1842 3192 1852
+rect -1298 -999 3230 1842
+rect -1260 -1308 3192 -999
 << nwell >>
-rect -38 261 1326 582
+rect -38 261 1970 582
 << pwell >>
-rect 0 0 1288 203
+rect 0 0 1932 203
 << poly >>
-rect 95 290 125 369
-rect 199 290 229 369
-rect 303 290 333 369
-rect 407 290 437 369
-rect 511 290 541 369
-rect 615 290 645 369
-rect 715 290 745 369
-rect 811 290 841 369
-rect 911 290 941 369
-rect 1015 290 1045 369
-rect 1119 290 1149 369
-rect 83 274 345 290
-rect 83 240 93 274
-rect 127 240 197 274
-rect 231 240 301 274
-rect 335 240 345 274
-rect 83 224 345 240
-rect 395 274 757 290
-rect 395 240 405 274
-rect 439 240 509 274
-rect 543 240 613 274
-rect 647 240 713 274
-rect 747 240 757 274
-rect 395 224 757 240
-rect 799 274 853 290
-rect 799 240 809 274
-rect 843 240 853 274
-rect 799 224 853 240
-rect 899 274 1161 290
-rect 899 240 909 274
-rect 943 240 1013 274
-rect 1047 240 1117 274
-rect 1151 240 1161 274
-rect 899 224 1161 240
-rect 95 155 125 224
-rect 199 155 229 224
-rect 303 155 333 224
-rect 407 155 437 224
-rect 511 155 541 224
-rect 615 155 645 224
-rect 715 155 745 224
-rect 811 155 841 224
-rect 911 155 941 224
-rect 1015 155 1045 224
-rect 1119 155 1149 224
+rect 106 290 136 369
+rect 210 290 240 369
+rect 314 290 344 369
+rect 530 290 560 369
+rect 634 290 664 369
+rect 738 290 768 369
+rect 1012 290 1042 369
+rect 1278 290 1308 369
+rect 1552 290 1582 369
+rect 1656 290 1686 369
+rect 1760 290 1790 369
+rect 94 274 356 290
+rect 94 240 104 274
+rect 138 240 208 274
+rect 242 240 312 274
+rect 346 240 356 274
+rect 94 224 356 240
+rect 518 274 1139 290
+rect 518 240 528 274
+rect 562 240 632 274
+rect 666 240 736 274
+rect 770 240 1010 274
+rect 1044 240 1139 274
+rect 518 224 1139 240
+rect 1181 274 1405 290
+rect 1181 240 1276 274
+rect 1310 240 1405 274
+rect 1181 224 1405 240
+rect 1540 274 1802 290
+rect 1540 240 1550 274
+rect 1584 240 1654 274
+rect 1688 240 1758 274
+rect 1792 240 1802 274
+rect 1540 224 1802 240
+rect 125 155 325 224
+rect 549 155 749 224
+rect 927 155 1127 224
+rect 1193 155 1393 224
+rect 1571 155 1771 224
 << polycont >>
-rect 93 240 127 274
-rect 197 240 231 274
-rect 301 240 335 274
-rect 405 240 439 274
-rect 509 240 543 274
-rect 613 240 647 274
-rect 713 240 747 274
-rect 809 240 843 274
-rect 909 240 943 274
-rect 1013 240 1047 274
-rect 1117 240 1151 274
+rect 104 240 138 274
+rect 208 240 242 274
+rect 312 240 346 274
+rect 528 240 562 274
+rect 632 240 666 274
+rect 736 240 770 274
+rect 1010 240 1044 274
+rect 1276 240 1310 274
+rect 1550 240 1584 274
+rect 1654 240 1688 274
+rect 1758 240 1792 274
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -83,44 +77,59 @@ rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
-rect 1259 527 1288 561
-rect 41 365 75 527
-rect 145 365 179 428
-rect 249 365 283 527
-rect 353 365 387 428
-rect 457 365 491 527
-rect 561 365 595 428
-rect 665 365 699 527
-rect 857 358 891 381
-rect 961 365 995 428
-rect 1065 358 1099 381
-rect 1169 365 1203 428
-rect 93 274 335 290
-rect 127 240 197 274
-rect 231 240 301 274
-rect 93 224 335 240
-rect 405 274 747 290
-rect 439 240 509 274
-rect 543 240 613 274
-rect 647 240 713 274
-rect 405 224 747 240
-rect 809 274 843 290
-rect 809 224 843 240
-rect 909 274 1151 290
-rect 943 240 1013 274
-rect 1047 240 1117 274
-rect 909 224 1151 240
-rect 41 17 75 67
-rect 145 51 179 82
-rect 249 17 283 67
-rect 353 51 387 82
-rect 457 17 491 67
-rect 561 51 595 82
-rect 665 17 699 67
-rect 857 51 891 156
-rect 961 51 995 82
-rect 1065 51 1099 156
-rect 1169 51 1203 82
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1869 561
+rect 1903 527 1932 561
+rect 52 365 86 527
+rect 156 462 190 493
+rect 156 365 190 428
+rect 260 365 294 527
+rect 364 462 510 493
+rect 398 428 510 462
+rect 364 365 510 428
+rect 580 365 614 527
+rect 788 493 822 527
+rect 684 462 718 493
+rect 684 365 718 428
+rect 788 365 996 493
+rect 1058 365 1262 493
+rect 1324 365 1532 493
+rect 1602 462 1636 493
+rect 1602 365 1636 428
+rect 1324 358 1358 365
+rect 1706 358 1740 493
+rect 1810 462 1844 493
+rect 1810 365 1844 428
+rect 104 274 346 290
+rect 138 240 208 274
+rect 242 240 312 274
+rect 104 224 346 240
+rect 528 274 1044 290
+rect 562 240 632 274
+rect 666 240 736 274
+rect 770 240 1010 274
+rect 528 224 1044 240
+rect 1276 274 1310 290
+rect 1276 224 1310 240
+rect 1550 274 1792 290
+rect 1584 240 1654 274
+rect 1688 240 1758 274
+rect 1550 224 1792 240
+rect 75 17 109 159
+rect 341 116 533 159
+rect 375 82 533 116
+rect 341 51 533 82
+rect 765 51 911 159
+rect 1443 156 1555 159
+rect 1409 51 1555 156
+rect 1787 116 1821 159
+rect 1787 51 1821 82
+rect 765 17 799 51
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -135,7 +144,14 @@ rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
-rect 1259 -17 1288 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1869 17
+rect 1903 -17 1932 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -151,22 +167,25 @@ rect 949 527 983 561
 rect 1041 527 1075 561
 rect 1133 527 1167 561
 rect 1225 527 1259 561
-rect 145 428 179 462
-rect 353 428 387 462
-rect 561 428 595 462
-rect 961 428 995 462
-rect 1169 428 1203 462
-rect 857 324 891 358
-rect 1065 324 1099 358
-rect 93 240 127 274
-rect 809 240 843 274
-rect 857 156 891 190
-rect 145 82 179 116
-rect 353 82 387 116
-rect 561 82 595 116
-rect 1065 156 1099 190
-rect 961 82 995 116
-rect 1169 82 1203 116
+rect 1317 527 1351 561
+rect 1409 527 1443 561
+rect 1501 527 1535 561
+rect 1593 527 1627 561
+rect 1685 527 1719 561
+rect 1777 527 1811 561
+rect 1869 527 1903 561
+rect 156 428 190 462
+rect 364 428 398 462
+rect 684 428 718 462
+rect 1602 428 1636 462
+rect 1324 324 1358 358
+rect 1810 428 1844 462
+rect 1706 324 1740 358
+rect 104 240 138 274
+rect 1276 240 1310 274
+rect 341 82 375 116
+rect 1409 156 1443 190
+rect 1787 82 1821 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -181,8 +200,15 @@ rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+rect 1593 -17 1627 17
+rect 1685 -17 1719 17
+rect 1777 -17 1811 17
+rect 1869 -17 1903 17
 << metal1 >>
-rect 0 561 1288 592
+rect 0 561 1932 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -197,41 +223,44 @@ rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
-rect 1259 527 1288 561
-rect 0 496 1288 527
-rect 133 462 1215 468
-rect 133 428 145 462
-rect 179 428 353 462
-rect 387 428 561 462
-rect 595 428 961 462
-rect 995 428 1169 462
-rect 1203 428 1215 462
-rect 133 422 1215 428
-rect 845 358 1111 364
-rect 845 324 857 358
-rect 891 324 1065 358
-rect 1099 324 1111 358
-rect 845 318 1111 324
-rect 81 274 855 280
-rect 81 240 93 274
-rect 127 240 809 274
-rect 843 240 855 274
-rect 81 234 855 240
-rect 1059 196 1105 318
-rect 845 190 1111 196
-rect 845 156 857 190
-rect 891 156 1065 190
-rect 1099 156 1111 190
-rect 845 150 1111 156
-rect 133 116 1215 122
-rect 133 82 145 116
-rect 179 82 353 116
-rect 387 82 561 116
-rect 595 82 961 116
-rect 995 82 1169 116
-rect 1203 82 1215 116
-rect 133 76 1215 82
-rect 0 17 1288 48
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1869 561
+rect 1903 527 1932 561
+rect 0 496 1932 527
+rect 144 462 1856 468
+rect 144 428 156 462
+rect 190 428 364 462
+rect 398 428 684 462
+rect 718 428 1602 462
+rect 1636 428 1810 462
+rect 1844 428 1856 462
+rect 144 422 1856 428
+rect 1312 358 1752 364
+rect 1312 324 1324 358
+rect 1358 324 1706 358
+rect 1740 324 1752 358
+rect 1312 318 1752 324
+rect 92 274 1322 280
+rect 92 240 104 274
+rect 138 240 1276 274
+rect 1310 240 1322 274
+rect 92 234 1322 240
+rect 1403 196 1449 318
+rect 1397 190 1455 196
+rect 1397 156 1409 190
+rect 1443 156 1455 190
+rect 1397 150 1455 156
+rect 329 116 1833 122
+rect 329 82 341 116
+rect 375 82 1787 116
+rect 1821 82 1833 116
+rect 329 76 1833 82
+rect 0 17 1932 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -246,56 +275,63 @@ rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
-rect 1259 -17 1288 17
-rect 0 -48 1288 -17
-use sky130_fd_pr__nfet_01v8_LNCQG2  MN1
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1869 17
+rect 1903 -17 1932 17
+rect 0 -48 1932 -17
+use sky130_fd_pr__nfet_01v8_PQLN53  MN1
 timestamp 1
-transform 1 0 826 0 1 105
-box -77 -76 77 76
-use sky130_fd_pr__nfet_01v8_LNCQG2  MN2
+transform 1 0 1293 0 1 105
+box -162 -76 162 76
+use sky130_fd_pr__nfet_01v8_PQLN53  MN2
 timestamp 1
-transform 1 0 730 0 1 105
-box -77 -76 77 76
-use sky130_fd_pr__nfet_01v8_VNCQAU  MN3
+transform 1 0 1027 0 1 105
+box -162 -76 162 76
+use sky130_fd_pr__nfet_01v8_PQLN53  MN3
 timestamp 1
-transform 1 0 1030 0 1 105
-box -185 -76 185 76
-use sky130_fd_pr__nfet_01v8_VNCQAU  MN4
+transform 1 0 1671 0 1 105
+box -162 -76 162 76
+use sky130_fd_pr__nfet_01v8_PQLN53  MN4
 timestamp 1
-transform 1 0 214 0 1 105
-box -185 -76 185 76
-use sky130_fd_pr__nfet_01v8_VNCQAU  MN5
+transform 1 0 225 0 1 105
+box -162 -76 162 76
+use sky130_fd_pr__nfet_01v8_PQLN53  MN5
 timestamp 1
-transform 1 0 526 0 1 105
-box -185 -76 185 76
+transform 1 0 649 0 1 105
+box -162 -76 162 76
 use sky130_fd_pr__pfet_01v8_hvt_MBSY2M  MP1
 timestamp 1
-transform 1 0 826 0 1 429
+transform 1 0 1293 0 1 429
 box -113 -122 113 122
 use sky130_fd_pr__pfet_01v8_hvt_MBSY2M  MP2
 timestamp 1
-transform 1 0 730 0 1 429
+transform 1 0 1027 0 1 429
 box -113 -122 113 122
 use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP3
 timestamp 1
-transform 1 0 1030 0 1 429
+transform 1 0 1671 0 1 429
 box -221 -122 221 122
 use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP4
 timestamp 1
-transform 1 0 214 0 1 429
+transform 1 0 225 0 1 429
 box -221 -122 221 122
 use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP5
 timestamp 1
-transform 1 0 526 0 1 429
+transform 1 0 649 0 1 429
 box -221 -122 221 122
 << labels >>
-flabel locali 127 240 155 274 0 FreeSans 0 0 0 0 A
+flabel locali 138 240 155 274 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
-flabel locali 489 240 523 274 0 FreeSans 0 0 0 0 B
+flabel locali 581 240 615 274 0 FreeSans 0 0 0 0 B
 port 2 nsew signal input
-flabel locali 949 240 983 274 0 FreeSans 0 0 0 0 C
+flabel locali 1593 240 1627 274 0 FreeSans 0 0 0 0 C
 port 3 nsew signal input
-flabel locali 857 51 891 76 0 FreeSans 0 0 0 0 Y
+flabel locali 1409 88 1443 122 0 FreeSans 0 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 29 -17 63 17 0 FreeSans 0 0 0 0 VGND
 port 5 nsew ground bidirectional
@@ -306,13 +342,13 @@ port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 0 0 0 0 VPWR
 port 8 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1288 544
+string FIXED_BBOX 0 0 1932 544
 string generator zonal draw, from cells/zo_majn_1.tcl and its sizing decision
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 1288 544
-string MASKHINTS_NSDM 0 -38 1288 203
-string MASKHINTS_PSDM 0 271 1288 582
-string MASKHINTS_STDCELL 0 0 1288 544
+string MASKHINTS_HVTP 0 250 1932 544
+string MASKHINTS_NSDM 0 -38 1932 203
+string MASKHINTS_PSDM 0 271 1932 582
+string MASKHINTS_STDCELL 0 0 1932 544
 << end >>

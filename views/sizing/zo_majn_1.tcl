@@ -5,7 +5,7 @@
 # start sizes, not yet searched.
 
 decision zo_majn_1 -source start
-size nab -fingers 1 -finger_width 0.5 -length 0.15
-size nc -fingers 3 -finger_width 0.5 -length 0.15
+size nab -fingers 1 -finger_width 0.5 -length 1
+size nc -fingers 1 -finger_width 0.5 -length 1
 size pab -fingers 1 -finger_width 0.6 -length 0.15
 size pc -fingers 3 -finger_width 0.6 -length 0.15

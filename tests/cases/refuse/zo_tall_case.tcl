@@ -1,0 +1,9 @@
+# Inverter on the double-height site
+
+cell zo_tall_case -height 2 -drive 1
+pins {A} {Y}
+function Y {!A}
+device MN nfet Y A VGND -group n
+device MP pfet Y A VPWR -group p
+group n -fingers 1 -finger_width 0.42 -length 0.15
+group p -fingers 1 -finger_width 0.6  -length 0.15
