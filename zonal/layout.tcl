@@ -680,10 +680,12 @@ proc zonal::layout::strip_li {strip y1 y2} {
     paint_box locali [expr {$x - $cut / 2}] $bottom [expr {$x + $cut / 2}] $top
 }
 
-proc zonal::layout::draw_wires {plan strips t} {
+proc zonal::layout::draw_wires {plan strips width t} {
     variable cut
+    variable m1_space
     variable m1_half
     variable m1_end
+    variable edge_m1
 
     set by_x [dict create]
     foreach strip $strips {
@@ -723,15 +725,20 @@ proc zonal::layout::draw_wires {plan strips t} {
     foreach net [dict get $plan crosses] {
         lassign [dict get $bars $net,n_inner] n_left n_right n_y
         lassign [dict get $bars $net,p_inner] p_left p_right p_y
+        # contact positions first, then the nearest free place in the cell
         set candidates [lsort -integer -unique [list $n_left $n_right $p_left $p_right]]
-        set low  [expr {min($n_left, $p_left)}]
-        set high [expr {max($n_right, $p_right)}]
-        for {set x $low} {$x <= $high + 400} {incr x 2} { lappend candidates $x }
+        set nearest {}
+        for {set x [expr {$edge_m1 + $m1_half}]} {$x <= $width - $edge_m1 - $m1_half} {incr x 2} {
+            lappend nearest [list [expr {abs($x - $n_left)}] $x]
+        }
+        foreach pair [lsort -integer -index 0 [lsort -integer -index 1 $nearest]] {
+            lappend candidates [lindex $pair 1]
+        }
         set chosen ""
         foreach x $candidates {
             set left  [expr {$x - $m1_half}]
             set right [expr {$x + $m1_half}]
-            if {![overlaps [concat $channel $verticals] $left $right 28]} {
+            if {![overlaps [concat $channel $verticals] $left $right $m1_space]} {
                 set chosen $x
                 break
             }
@@ -978,7 +985,7 @@ proc zonal::layout::draw {topo decision template} {
         lassign $bridge band x1 x2 y1 y2
         paint_box locali [expr {$x1 - $cut / 2}] $y1 [expr {$x2 + $cut / 2}] $y2
     }
-    draw_wires $plan $strips $t
+    draw_wires $plan $strips $width $t
     set pads [draw_gates $plan $t]
 
     # wells and implant hints

@@ -26,10 +26,10 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 | `cells/` | topology files, read by a safe interpreter |
 | `config/` | row template and cost weights |
 | `zonal/` | the Tcl packages, and the Magic batch scripts under `zonal/magic/` |
-| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`) |
+| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`) and `setup` |
 | `views/` | committed sizing decisions and views, all generated |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design notes and the design review record |
-| `tests/` | tcltest files, the runner `tests/all.tcl`, and inputs under `tests/cases/` |
+| `doc/` | design notes, the design review record and the band probe |
+| `tests/` | tcltest files, the runner `tests/all.tcl`, known misses in `tests/misses.txt`, inputs under `tests/cases/` |
 
 The row geometry, the widest finger of each diffusion band and the reasons behind them are in `config/template.tcl`; the generator's rules are described in `doc/layout.rst`.
