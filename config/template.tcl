@@ -32,13 +32,15 @@ param hvtp_top          2.72
 # ------------------------------------------------------------------------------
 
 # nfets stand on nband_bottom and pfets hang from pband_top.  The bottom and
-# top keep every contact strip 0.17 um of li1 away from the rails.  The widest
-# fingers were found by doc/probes/bands.sh, which draws zo_majn_1 with every
-# finger of one band widened in 0.01 um steps and runs signoff's drc: 0.66 um
-# nfets and 0.81 um pfets fail, because their contact strips come within
-# 0.17 um of the gate row's li1 pads.
+# top keep every contact strip 0.17 um of li1 away from the rails.  An nfet
+# band above 0.61 um lets Magic grow nsdm past the band's 1.015 um edge, and
+# the step that this leaves near a cell side broke nsdm spacing at 0.65 um
+# where the first diffusion lay 0.14 um from the side.  The pfet band is set
+# by li1 spacing to the gate row's pads: doc/probes/bands.sh draws zo_majn_1
+# with every finger of one band widened in 0.01 um steps and runs signoff's
+# drc, and 0.81 um pfets fail (doc/probes/bands.txt).
 param nband_bottom      0.275
-param nband_max         0.65
+param nband_max         0.61
 param pband_top         2.445
 param pband_max         0.8
 

@@ -26,7 +26,7 @@ of 0.33 um tall gate pads.
 Item                  y, um           Use
 ====================  ==============  ==========================================
 VGND rail             0               met1 0.48 um and li1 0.17 um, mcon per site
-nfet diffusion        0.275 upward    stands on the band bottom, at most 0.65 um
+nfet diffusion        0.275 upward    stands on the band bottom, at most 0.61 um
 n outer track         0.495           nets with two or more contacts in the n band
 n inner track         0.865           n side of nets with contacts in both bands
 gate row              1.285           poly bar, licon and li1 pad of each column
@@ -39,12 +39,15 @@ VPWR rail             2.72            met1 0.48 um and li1 0.17 um, mcon per sit
 The n-well runs from 1.305 um to 2.91 um over the whole cell and 0.19 um past
 its sides, and the nsdm, psdm, hvtp and areaid.standardc bands are given as
 Magic mask hints over the whole width. The band bottom and top keep every
-contact strip 0.17 um of li1 away from the rails. The widest finger of each
-band is set by li1 spacing to the gate row, not by the wells:
-``doc/probes/bands.sh`` draws zo_majn_1 with every finger of one band widened
-in 0.01 um steps and runs signoff's drc on each, and its last run is kept in
-``doc/probes/bands.txt``. Fingers of 0.66 um (n) and 0.81 um (p) fail,
-because their contact strips come within 0.17 um of the gate row's li1 pads.
+contact strip 0.17 um of li1 away from the rails. Above 0.61 um of nfet, Magic
+grows nsdm around the diffusion past the band's 1.015 um edge, and the step
+that this leaves near a cell side broke nsdm spacing at 0.65 um in a run of
+``doc/probes/bands.sh`` where the first diffusion lay 0.14 um from the side,
+so the n band stops at 0.61 um. The p band is set by li1 spacing to the gate
+row: the same probe draws zo_majn_1 with every finger of one band widened in
+0.01 um steps and runs signoff's drc, its last run is kept in
+``doc/probes/bands.txt``, and 0.81 um pfets fail because their contact strips
+come within 0.17 um of the gate row's li1 pads.
 The pfet's own n-well from gencell, 0.31 um past its diffusion, stays inside
 the row's n-well at every width up to the band maximum.
 
