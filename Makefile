@@ -8,7 +8,7 @@ SIZING ?= views/sizing
 ZONAL  := bin/zonal
 VIEWS  := mag cdl lef verilog
 
-.PHONY: all setup size views update-views test unit signoff clean force
+.PHONY: all setup size views update-views test unit signoff check-access clean force
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -67,6 +67,12 @@ unit:
 signoff:
 	@start=$$(date +%s); signoff run signoff/zonal.toml; status=$$?; \
 	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# The router test alone, failing on any failed case, for signoff's faults check
+check-access:
+	@mkdir -p $(BUILD)
+	tclsh tests/access.test 2>&1 | tee $(BUILD)/access.txt
+	@grep -Eq 'Failed[[:space:]]+0$$' $(BUILD)/access.txt
 
 clean:
 	rm -rf $(BUILD)

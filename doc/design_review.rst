@@ -396,7 +396,108 @@ built. They are listed in the following table.
        (B A A B ...) shares each inner node between a pair of fingers and
        needs one gencell call per finger, which changes section 6 of the
        plan and gets its own design review before it is built. Until then
-       the start sizes of zo_majn_1 keep single-finger stacks.
+       the start sizes of zo_majn_1 keep single-finger stacks. The review of
+       section 4 found that two fingers already fail (G2).
      - tests/draw.test draws the study's sizes (``draw-sized-mirror``),
        which fails and is listed in tests/misses.txt. The item stays on the
        pending list (``cell:zo_majn_1``).
+
+
+4. Review of the layout generator
+=================================
+
+The layout generator departs from section 6 of the plan: every source and
+drain net off the rails is wired on fixed met1 tracks, gencell is called with
+min_allc 0 and gate_to_diffcont 0.165, gates meet in one gate row, the bands
+are 0.61 um (n) and 0.80 um (p), and unshared contacts are bridged in li1. The
+change was given, with the plan, to a reviewer that had not seen the project,
+which worked cases in its own scratch copies at ss (1.6 V, 100 C) for drive and
+tt for leakage, and stopped at five faults. Its decks and scripts stayed in
+that scratch space and are not part of the project; the figures below are the
+review's own. The faults are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 7 25 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - An input of zo_majn_1 could not be reached by the router
+     - The met1 join of A's two gate pads ran along the gate row over B's
+       only pin, and OpenROAD's detailed router on the sky130hd platform
+       stopped with DRT-0073, no access point for B, placed plain and
+       mirrored. signoff's lef check passes such a LEF, and its routed check
+       comes with the adder block.
+     - high
+     - Fixed. Gates are joined in met2 over the gate row, with an mcon and a
+       via1 on each pad, so that only the via stacks take room in met1.
+     - tests/access.test routes every pin of both cells, plain and
+       mirrored, under ``make test``, and signoff's faults check plants the
+       met1 join (tests/faults/met1_gate_join.patch) and requires that test
+       to fail.
+   * - G2
+     - No zo_majn_1 that the generator can draw meets the drive rule
+     - With two fingers in nab or pab, ``zonal draw`` stops with "no free
+       track", so the A-B stack is held to one finger of at most 0.61 um
+       (n) and 0.80 um (p). The largest cell that draws (nab 1 x 0.60/0.15,
+       nc 4 x 0.60, pab 1 x 0.80, pc 15 x 0.80 um, 25.76 um wide) passes drc
+       and lvs, but against the loosest reference on the length list
+       (Ln 2.0 um, one 0.80 um pfet) its A and B falling arcs rise 2.14 and
+       2.17 times the bound at tt, and 1.98 and 2.02 times at ss.
+     - high
+     - Not fixed in this build. The interleaved series stack of F2 is needed
+       before the sizing loop, with its own design review. The draw test of
+       the study's sizes stays as a listed miss.
+     - tests/draw.test (``draw-sized-mirror``, listed in tests/misses.txt).
+       The item stays on the pending list (``cell:zo_majn_1``).
+   * - G3
+     - The stacking move cannot be drawn in a cell of more than one input
+     - Columns pair the k-th nfet with the k-th pfet, so stacking a group in
+       one band shifts every later column, and a stacked majority cell stops
+       with "column 3: nfet gate B and pfet gate A differ". The move also
+       doubles the finger width, and 2 x 0.42 um is wider than both bands, so
+       every stack becomes a series stack of two fingers, which fails as in
+       G2. A stacked single-input inverter draws and is clean.
+     - medium
+     - Not fixed in this build. Columns must pair by gate net, and doubled
+       stacks need the interleaved stack of F2.
+     - The item stays on the pending list (``loop:stacking``).
+   * - G4
+     - Moving the output contact onto a routing track cost a whole site
+     - The cell was shifted until its first output contact lay on a track,
+       which widened zo_inv_1 from 2.30 um to 2.76 um and 8 of the 11
+       balanced reference candidates by one site, and inflated the area
+       cost and the kit comparison.
+     - medium
+     - Fixed. The output's pin is one of its contact strips widened in li1
+       over a track as far as the band allows, and the cell moves only where
+       no strip reaches one. zo_inv_1 is now 2.30 um wide.
+     - signoff's drc, abutment, lvs and lef checks on both cells, and
+       tests/access.test, which reaches the output, under ``make test``.
+   * - G5
+     - With these cell widths the least-area reference moves to Ln = 0.5 um
+     - Extracted thresholds agreed with pre-layout ones within 0.1 mV on six
+       lengths, and the least-area balanced candidate is then Ln 0.5 um with
+       a 3 x 0.70 um pfet (2.30 um wide), whose bounds (136 ps rise and
+       323 ps fall at tt, 206 and 566 ps at ss) no run has shown the mirror
+       carry cell to meet. The rise bound is 43% tighter than that of the
+       drawn Ln 1.0 um inverter.
+     - medium
+     - Not fixed in this build. The feasibility case of R10 must be repeated
+       at the chosen length, or the length list held to lengths shown
+       feasible, before the reference search is built.
+     - The item stays on the pending list (``loop:reference``).
+
+The review also found that a three-input NAND with single-finger columns at
+L = 0.15 um stops with "no gate pad reaches a routing track"; no cell of the
+first release has that arrangement. It found no fault in the contact spacing:
+against the kit's 0.145 um, gate_to_diffcont 0.165 um moved the inverter's ss
+transitions by 0.2% and its tt leakage by 0.04%. From pre-layout to extracted
+netlists at ss, zo_inv_1 slowed by 4.7% (fall) and 5.2% (rise) and zo_majn_1
+by 9.6% and 13.6%, about half of it wiring, so the margins of the schematic
+study will not carry over.

@@ -105,33 +105,38 @@ extended in li1 over its mcon where it is shorter.
 Each column's fingers run in poly to a poly bar in the gate row, which holds a
 licon over every finger of the column's wider device and a li1 pad. Columns of
 one gate that stand side by side share a bar. A gate whose bars are apart is
-joined by a met1 bar in the gate row, with an mcon over the first licon of
-each bar. There is one such channel track, and one inner track in each band,
-and the generator stops with a message when a net finds its track taken.
+joined in met2 over the gate row, with an mcon and a via1 over the first licon
+of each bar. A met1 join there would cover the pads of the inputs between the
+bars, and the router could not reach them. There is one met2 join per span,
+and one inner track in each band, and the generator stops with a message when
+a net finds its track taken.
 
 6. Pins
 =======
 
 Inputs are labelled on their gate pads, widened in li1 over the nearest
 routing track (x = 0.23 + 0.46 k um) where the neighbouring pads leave room.
-The output is labelled on its first contact strip, and the whole cell is
-shifted so that this strip is centred on a routing track. Port numbers follow
+The output is labelled on one of its contact strips, widened in li1 over a
+routing track as far as the band's other strips allow. The cell is moved right
+only where no strip reaches a track, and only as far as that needs.
+tests/access.test places each cell alone, plain and mirrored, and routes every
+pin to a port with OpenROAD's detailed router on the sky130hd platform. Port numbers follow
 the schematic: inputs, outputs, VGND, VNB, VPB, VPWR. VPB is labelled on the
 n-well and VNB on a p-well marker over the n half of the cell, as in the kit.
 
 7. Cells drawn
 ==============
 
-The cells below were drawn at their start sizes by ``make`` and passed
-signoff's drc, abutment, lvs, pex, lef and original checks in the run that
-this revision's CI makes.
+The cells below were drawn at their start sizes by ``make``, and ``make test``
+on this revision passed signoff's drc, abutment, lvs, pex, lef and original
+checks on both.
 
-==========  ===========  ==================  =================================
-Cell        Size, um     Kit neighbour, um   Start sizes, fingers x W/L um
-==========  ===========  ==================  =================================
-zo_inv_1    2.76 x 2.72  inv_1, 1.38 x 2.72  n 1 x 0.42/1.0, p 3 x 0.6/0.15
-zo_majn_1   9.66 x 2.72  maj3_1, 3.68 x 2.72 n 1 x 0.5/1.0, p 1 and 3 x 0.6/0.15
-==========  ===========  ==================  =================================
+==========  ===========  ===================  ====================================
+Cell        Size, um     Kit neighbour, um    Start sizes, fingers x W/L um
+==========  ===========  ===================  ====================================
+zo_inv_1    2.30 x 2.72  inv_1, 1.38 x 2.72   n 1 x 0.42/1.0, p 3 x 0.6/0.15
+zo_majn_1   9.66 x 2.72  maj3_1, 3.68 x 2.72  n 1 x 0.5/1.0, p 1 and 3 x 0.6/0.15
+==========  ===========  ===================  ====================================
 
 8. Not drawn yet
 ================

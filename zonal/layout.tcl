@@ -20,6 +20,9 @@ namespace eval zonal::layout {
     variable edge_diff      28     ;# diffusion to the cell side 0.14
     variable edge_li        17     ;# li1 to the cell side 0.085
     variable edge_m1        14     ;# met1 to the cell side 0.07
+    variable via_cut        26     ;# half of Magic's via1, 0.26 with its overlap
+    variable via_half       32     ;# met1 and met2 0.03 past the via1
+    variable m2_space       28     ;# met2 spacing 0.14
 }
 
 # ------------------------------------------------------------------------------
@@ -595,8 +598,13 @@ proc zonal::layout::route {strips columns outputs} {
         }
     }
 
-    # nets of two or more bars are joined on the channel met1 track
+    # Nets of two or more bars are joined in met2 over the gate row, because
+    # a met1 join would cover the pads of the inputs between, and the router
+    # could not reach them.  Only the via stacks take room in met1.
+    variable via_half
+    variable m2_space
     set channel {}
+    set joined {}
     set joins {}
     set count [dict create]
     foreach bar $bars { dict incr count [dict get $bar net] }
@@ -609,12 +617,15 @@ proc zonal::layout::route {strips columns outputs} {
             }
         }
         set xs [lsort -integer $xs]
-        set left  [expr {[lindex $xs 0] - $m1_end}]
-        set right [expr {[lindex $xs end] + $m1_end}]
-        if {[overlaps $channel $left $right $m1_space]} {
-            error "gate $net: the channel track is taken"
+        set left  [expr {[lindex $xs 0] - $via_half}]
+        set right [expr {[lindex $xs end] + $via_half}]
+        if {[overlaps $joined $left $right $m2_space]} {
+            error "gate $net: the met2 join over the gate row is taken"
         }
-        lappend channel [list $left $right]
+        lappend joined [list $left $right]
+        foreach x $xs {
+            lappend channel [list [expr {$x - $via_half}] [expr {$x + $via_half}]]
+        }
         lappend joins [dict create net $net xs $xs]
     }
 
@@ -799,11 +810,20 @@ proc zonal::layout::draw_gates {plan t} {
         lappend pads [dict create net [dict get $bar net] left $left right $right]
     }
 
+    # via stacks from each pad to the met2 join
+    variable via_half
+    variable via_cut
     foreach join [dict get $plan joins] {
         set xs [dict get $join xs]
-        foreach x $xs { mcon_at $x $row }
-        paint_box metal1 [expr {[lindex $xs 0] - $m1_end}] [expr {$row - $m1_half}] \
-            [expr {[lindex $xs end] + $m1_end}] [expr {$row + $m1_half}]
+        foreach x $xs {
+            mcon_at $x $row
+            paint_box metal1 [expr {$x - $via_half}] [expr {$row - $via_cut}] \
+                [expr {$x + $via_half}] [expr {$row + $via_cut}]
+            paint_box via1 [expr {$x - $via_cut}] [expr {$row - $via_cut}] \
+                [expr {$x + $via_cut}] [expr {$row + $via_cut}]
+        }
+        paint_box metal2 [expr {[lindex $xs 0] - $via_half}] [expr {$row - $via_cut}] \
+            [expr {[lindex $xs end] + $via_half}] [expr {$row + $via_cut}]
     }
     return $pads
 }
@@ -858,6 +878,68 @@ proc zonal::layout::label_port {name layer rect index use class} {
     port $name make $index
     port $name use $use
     port $name class $class
+}
+
+# Finds the least shift of the cell that brings a routing track within reach
+# of one of the output's contact strips, where reach is what li1 spacing to
+# the band's other strips and bridges allows.  Returns the shift and the pin:
+# track, li1 left and right, bottom and top, all before the shift.
+proc zonal::layout::output_pin {strips bridges net t} {
+    variable cut
+    variable li_space
+    set site [dict get $t site_width]
+    set offset [dict get $t track_offset]
+
+    set best ""
+    foreach strip $strips {
+        if {[dict get $strip net] ne $net} continue
+        set band [dict get $strip band]
+        set x [dict get $strip x]
+
+        # li1 of other nets in the band
+        set obstacles {}
+        foreach other $strips {
+            if {[dict get $other band] eq $band && [dict get $other net] ne $net} {
+                lappend obstacles [list [expr {[dict get $other x] - $cut / 2}] \
+                    [expr {[dict get $other x] + $cut / 2}]]
+            }
+        }
+        foreach bridge $bridges {
+            lassign $bridge bridge_band x1 x2
+            if {$bridge_band eq $band && $x1 != $x} {
+                lappend obstacles [list [expr {$x1 - $cut / 2}] [expr {$x2 + $cut / 2}]]
+            }
+        }
+        set low -Inf
+        set high Inf
+        foreach obstacle $obstacles {
+            lassign $obstacle a b
+            if {$b < $x} { set low [expr {max($low, $b + $li_space + $cut / 2)}] }
+            if {$a > $x} { set high [expr {min($high, $a - $li_space - $cut / 2)}] }
+        }
+
+        # least shift that puts a track within a site of the strip and in reach
+        for {set shift 0} {$shift < $site} {incr shift} {
+            set found ""
+            set first [expr {int(floor(($x - $site - $offset + $shift) / double($site)))}]
+            for {set k $first} {$k <= $first + 2} {incr k} {
+                set track [expr {$offset - $shift + $site * $k}]
+                if {$track >= $low && $track <= $high && abs($track - $x) <= $site} {
+                    set found $track
+                    break
+                }
+            }
+            if {$found eq ""} continue
+            if {$best eq "" || $shift < [lindex $best 0]} {
+                set best [list $shift [list $found \
+                    [expr {min($x, $found) - $cut / 2}] [expr {max($x, $found) + $cut / 2}] \
+                    [dict get $strip bottom] [dict get $strip top]]]
+            }
+            break
+        }
+    }
+    if {$best eq ""} { error "output $net has no contact" }
+    return $best
 }
 
 # ------------------------------------------------------------------------------
@@ -940,20 +1022,16 @@ proc zonal::layout::draw {topo decision template} {
     }
     set columns [place $fixed $geometry]
 
-    # the first output contact goes on a routing track
+    # The output's pin is one of its contact strips widened in li1 over a
+    # routing track.  The cell moves right only as far as that needs.
     set outputs [dict get $topo outputs]
     lassign [strips $columns $geometry] strips bridges
-    set anchor ""
-    foreach strip $strips {
-        if {[dict get $strip net] eq [lindex $outputs 0]} { set anchor [dict get $strip x]; break }
-    }
-    if {$anchor eq ""} { error "output [lindex $outputs 0] has no contact" }
-    set site [dict get $t site_width]
-    set offset [expr {(([dict get $t track_offset] - $anchor) % $site + $site) % $site}]
+    lassign [output_pin $strips $bridges [lindex $outputs 0] $t] offset pin
     set columns [shift $columns $offset]
     lassign [strips $columns $geometry] strips bridges
 
     # width from the rightmost shape
+    set site [dict get $t site_width]
     set right 0
     foreach column $columns {
         foreach band {n p} {
@@ -999,17 +1077,16 @@ proc zonal::layout::draw {topo decision template} {
         label_port $net locali [pin_pad $pads $net $width $t] $index signal input
         incr index
     }
-    foreach net $outputs {
-        set strip ""
-        foreach candidate $strips {
-            if {[dict get $candidate net] eq $net} { set strip $candidate; break }
-        }
-        set x [dict get $strip x]
-        set y [expr {([dict get $strip bottom] + [dict get $strip top]) / 2}]
-        label_port $net locali [list [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
-            [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]] $index signal output
-        incr index
+    if {[llength $outputs] != 1} {
+        error "$cell: this generator draws cells of one output"
     }
+    lassign $pin track low high y1 y2
+    set track [expr {$track + $offset}]
+    paint_box locali [expr {$low + $offset}] $y1 [expr {$high + $offset}] $y2
+    set y [expr {($y1 + $y2) / 2}]
+    label_port [lindex $outputs 0] locali [list [expr {$track - $cut / 2}] [expr {$y - $cut / 2}] \
+        [expr {$track + $cut / 2}] [expr {$y + $cut / 2}]] $index signal output
+    incr index
     set first [expr {[dict get $t track_offset] - $cut / 2}]
     set last  [expr {[dict get $t track_offset] + $cut / 2}]
     label_port VGND metal1 [list $first [expr {-$cut / 2}] $last [expr {$cut / 2}]] $index ground bidirectional

@@ -11,57 +11,57 @@ rect -38 261 1970 582
 << pwell >>
 rect 0 0 1932 203
 << poly >>
-rect 106 290 136 369
-rect 210 290 240 369
-rect 314 290 344 369
-rect 530 290 560 369
-rect 634 290 664 369
-rect 738 290 768 369
-rect 1012 290 1042 369
-rect 1278 290 1308 369
-rect 1552 290 1582 369
-rect 1656 290 1686 369
-rect 1760 290 1790 369
-rect 94 274 356 290
-rect 94 240 104 274
-rect 138 240 208 274
-rect 242 240 312 274
-rect 346 240 356 274
-rect 94 224 356 240
-rect 518 274 1139 290
-rect 518 240 528 274
-rect 562 240 632 274
-rect 666 240 736 274
-rect 770 240 1010 274
-rect 1044 240 1139 274
-rect 518 224 1139 240
-rect 1181 274 1405 290
-rect 1181 240 1276 274
-rect 1310 240 1405 274
-rect 1181 224 1405 240
-rect 1540 274 1802 290
-rect 1540 240 1550 274
-rect 1584 240 1654 274
-rect 1688 240 1758 274
-rect 1792 240 1802 274
-rect 1540 224 1802 240
-rect 125 155 325 224
-rect 549 155 749 224
-rect 927 155 1127 224
-rect 1193 155 1393 224
-rect 1571 155 1771 224
+rect 94 290 124 369
+rect 198 290 228 369
+rect 302 290 332 369
+rect 518 290 548 369
+rect 622 290 652 369
+rect 726 290 756 369
+rect 1000 290 1030 369
+rect 1266 290 1296 369
+rect 1540 290 1570 369
+rect 1644 290 1674 369
+rect 1748 290 1778 369
+rect 82 274 344 290
+rect 82 240 92 274
+rect 126 240 196 274
+rect 230 240 300 274
+rect 334 240 344 274
+rect 82 224 344 240
+rect 506 274 1127 290
+rect 506 240 516 274
+rect 550 240 620 274
+rect 654 240 724 274
+rect 758 240 998 274
+rect 1032 240 1127 274
+rect 506 224 1127 240
+rect 1169 274 1393 290
+rect 1169 240 1264 274
+rect 1298 240 1393 274
+rect 1169 224 1393 240
+rect 1528 274 1790 290
+rect 1528 240 1538 274
+rect 1572 240 1642 274
+rect 1676 240 1746 274
+rect 1780 240 1790 274
+rect 1528 224 1790 240
+rect 113 155 313 224
+rect 537 155 737 224
+rect 915 155 1115 224
+rect 1181 155 1381 224
+rect 1559 155 1759 224
 << polycont >>
-rect 104 240 138 274
-rect 208 240 242 274
-rect 312 240 346 274
-rect 528 240 562 274
-rect 632 240 666 274
-rect 736 240 770 274
-rect 1010 240 1044 274
-rect 1276 240 1310 274
-rect 1550 240 1584 274
-rect 1654 240 1688 274
-rect 1758 240 1792 274
+rect 92 240 126 274
+rect 196 240 230 274
+rect 300 240 334 274
+rect 516 240 550 274
+rect 620 240 654 274
+rect 724 240 758 274
+rect 998 240 1032 274
+rect 1264 240 1298 274
+rect 1538 240 1572 274
+rect 1642 240 1676 274
+rect 1746 240 1780 274
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -85,51 +85,52 @@ rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1932 561
-rect 52 365 86 527
-rect 156 462 190 493
-rect 156 365 190 428
-rect 260 365 294 527
-rect 364 462 510 493
-rect 398 428 510 462
-rect 364 365 510 428
-rect 580 365 614 527
-rect 788 493 822 527
-rect 684 462 718 493
-rect 684 365 718 428
-rect 788 365 996 493
-rect 1058 365 1262 493
-rect 1324 365 1532 493
-rect 1602 462 1636 493
-rect 1602 365 1636 428
-rect 1324 358 1358 365
-rect 1706 358 1740 493
-rect 1810 462 1844 493
-rect 1810 365 1844 428
-rect 104 274 346 290
-rect 138 240 208 274
-rect 242 240 312 274
-rect 104 224 346 240
-rect 528 274 1044 290
-rect 562 240 632 274
-rect 666 240 736 274
-rect 770 240 1010 274
-rect 528 224 1044 240
-rect 1276 274 1310 290
-rect 1276 224 1310 240
-rect 1550 274 1792 290
-rect 1584 240 1654 274
-rect 1688 240 1758 274
-rect 1550 224 1792 240
-rect 75 17 109 159
-rect 341 116 533 159
-rect 375 82 533 116
-rect 341 51 533 82
-rect 765 51 911 159
-rect 1443 156 1555 159
-rect 1409 51 1555 156
-rect 1787 116 1821 159
-rect 1787 51 1821 82
-rect 765 17 799 51
+rect 40 365 74 527
+rect 144 462 178 493
+rect 144 365 178 428
+rect 248 365 282 527
+rect 352 462 498 493
+rect 386 428 498 462
+rect 352 365 498 428
+rect 568 365 602 527
+rect 776 493 810 527
+rect 672 462 706 493
+rect 672 365 706 428
+rect 776 365 984 493
+rect 1046 365 1250 493
+rect 1312 365 1520 493
+rect 1590 462 1624 493
+rect 1590 365 1624 428
+rect 1312 358 1346 365
+rect 1694 358 1728 493
+rect 1798 462 1832 493
+rect 1798 365 1832 428
+rect 92 274 334 290
+rect 126 240 196 274
+rect 230 240 300 274
+rect 92 224 334 240
+rect 516 274 1032 290
+rect 550 240 620 274
+rect 654 240 724 274
+rect 758 240 998 274
+rect 516 224 1032 240
+rect 1264 274 1298 290
+rect 1264 224 1298 240
+rect 1538 274 1780 290
+rect 1572 240 1642 274
+rect 1676 240 1746 274
+rect 1538 224 1780 240
+rect 63 17 97 159
+rect 329 116 521 159
+rect 363 82 521 116
+rect 329 51 521 82
+rect 753 51 899 159
+rect 1317 156 1397 159
+rect 1431 156 1543 159
+rect 1317 51 1543 156
+rect 1775 116 1809 159
+rect 1775 51 1809 82
+rect 753 17 787 51
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -174,18 +175,18 @@ rect 1593 527 1627 561
 rect 1685 527 1719 561
 rect 1777 527 1811 561
 rect 1869 527 1903 561
-rect 156 428 190 462
-rect 364 428 398 462
-rect 684 428 718 462
-rect 1602 428 1636 462
-rect 1324 324 1358 358
-rect 1810 428 1844 462
-rect 1706 324 1740 358
-rect 104 240 138 274
-rect 1276 240 1310 274
-rect 341 82 375 116
-rect 1409 156 1443 190
-rect 1787 82 1821 116
+rect 144 428 178 462
+rect 352 428 386 462
+rect 672 428 706 462
+rect 1590 428 1624 462
+rect 1312 324 1346 358
+rect 1798 428 1832 462
+rect 1694 324 1728 358
+rect 92 240 126 274
+rect 1264 240 1298 274
+rect 329 82 363 116
+rect 1397 156 1431 190
+rect 1775 82 1809 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -232,34 +233,33 @@ rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1932 561
 rect 0 496 1932 527
-rect 144 462 1856 468
-rect 144 428 156 462
-rect 190 428 364 462
-rect 398 428 684 462
-rect 718 428 1602 462
-rect 1636 428 1810 462
-rect 1844 428 1856 462
-rect 144 422 1856 428
-rect 1312 358 1752 364
-rect 1312 324 1324 358
-rect 1358 324 1706 358
-rect 1740 324 1752 358
-rect 1312 318 1752 324
-rect 92 274 1322 280
-rect 92 240 104 274
-rect 138 240 1276 274
-rect 1310 240 1322 274
-rect 92 234 1322 240
-rect 1403 196 1449 318
-rect 1397 190 1455 196
-rect 1397 156 1409 190
-rect 1443 156 1455 190
-rect 1397 150 1455 156
-rect 329 116 1833 122
-rect 329 82 341 116
-rect 375 82 1787 116
-rect 1821 82 1833 116
-rect 329 76 1833 82
+rect 132 462 1844 468
+rect 132 428 144 462
+rect 178 428 352 462
+rect 386 428 672 462
+rect 706 428 1590 462
+rect 1624 428 1798 462
+rect 1832 428 1844 462
+rect 132 422 1844 428
+rect 1300 358 1740 364
+rect 1300 324 1312 358
+rect 1346 324 1694 358
+rect 1728 324 1740 358
+rect 1300 318 1740 324
+rect 77 231 83 283
+rect 135 231 141 283
+rect 1249 231 1255 283
+rect 1307 231 1313 283
+rect 1391 196 1437 318
+rect 1385 190 1443 196
+rect 1385 156 1397 190
+rect 1431 156 1443 190
+rect 1385 150 1443 156
+rect 317 116 1821 122
+rect 317 82 329 116
+rect 363 82 1775 116
+rect 1809 82 1821 116
+rect 317 76 1821 82
 rect 0 17 1932 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -284,54 +284,69 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1932 17
 rect 0 -48 1932 -17
+<< via1 >>
+rect 83 274 135 283
+rect 83 240 92 274
+rect 92 240 126 274
+rect 126 240 135 274
+rect 83 231 135 240
+rect 1255 274 1307 283
+rect 1255 240 1264 274
+rect 1264 240 1298 274
+rect 1298 240 1307 274
+rect 1255 231 1307 240
+<< metal2 >>
+rect 77 231 83 283
+rect 135 231 1255 283
+rect 1307 231 1313 283
 use sky130_fd_pr__nfet_01v8_PQLN53  MN1
 timestamp 1
-transform 1 0 1293 0 1 105
+transform 1 0 1281 0 1 105
 box -162 -76 162 76
 use sky130_fd_pr__nfet_01v8_PQLN53  MN2
 timestamp 1
-transform 1 0 1027 0 1 105
+transform 1 0 1015 0 1 105
 box -162 -76 162 76
 use sky130_fd_pr__nfet_01v8_PQLN53  MN3
 timestamp 1
-transform 1 0 1671 0 1 105
+transform 1 0 1659 0 1 105
 box -162 -76 162 76
 use sky130_fd_pr__nfet_01v8_PQLN53  MN4
 timestamp 1
-transform 1 0 225 0 1 105
+transform 1 0 213 0 1 105
 box -162 -76 162 76
 use sky130_fd_pr__nfet_01v8_PQLN53  MN5
 timestamp 1
-transform 1 0 649 0 1 105
+transform 1 0 637 0 1 105
 box -162 -76 162 76
 use sky130_fd_pr__pfet_01v8_hvt_MBSY2M  MP1
 timestamp 1
-transform 1 0 1293 0 1 429
+transform 1 0 1281 0 1 429
 box -113 -122 113 122
 use sky130_fd_pr__pfet_01v8_hvt_MBSY2M  MP2
 timestamp 1
-transform 1 0 1027 0 1 429
+transform 1 0 1015 0 1 429
 box -113 -122 113 122
 use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP3
 timestamp 1
-transform 1 0 1671 0 1 429
+transform 1 0 1659 0 1 429
 box -221 -122 221 122
 use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP4
 timestamp 1
-transform 1 0 225 0 1 429
+transform 1 0 213 0 1 429
 box -221 -122 221 122
 use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP5
 timestamp 1
-transform 1 0 649 0 1 429
+transform 1 0 637 0 1 429
 box -221 -122 221 122
 << labels >>
-flabel locali 138 240 155 274 0 FreeSans 0 0 0 0 A
+flabel locali 126 240 155 274 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
 flabel locali 581 240 615 274 0 FreeSans 0 0 0 0 B
 port 2 nsew signal input
 flabel locali 1593 240 1627 274 0 FreeSans 0 0 0 0 C
 port 3 nsew signal input
-flabel locali 1409 88 1443 122 0 FreeSans 0 0 0 0 Y
+flabel locali 1317 88 1351 122 0 FreeSans 0 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 29 -17 63 17 0 FreeSans 0 0 0 0 VGND
 port 5 nsew ground bidirectional
