@@ -92,4 +92,44 @@ test layout-columns-2 "a column whose gates differ is refused" -body {
     zonal::layout::columns [list $n $p]
 } -returnCodes error -match glob -result "column 0: nfet gate A and pfet gate B differ*"
 
+# ------------------------------------------------------------------------------
+# Output pin
+# ------------------------------------------------------------------------------
+
+set rows [dict create site_width 92 track_offset 46]
+
+proc strip {net x} {
+    return [dict create band n x $x net $net bottom 51 top 181]
+}
+
+test layout-pin-1 "a strip on a track needs no shift" -body {
+    zonal::layout::output_pin [list [strip VGND 142] [strip Y 230] [strip n1 318]] {} Y $rows
+} -result {0 {230 213 247 51 181}}
+
+test layout-pin-2 "a strip near a track is widened over it, the track on the right" -body {
+    zonal::layout::output_pin [list [strip VGND 118] [strip Y 214] [strip n1 340]] {} Y $rows
+} -result {0 {230 197 247 51 181}}
+
+test layout-pin-3 "a strip near a track is widened over it, the track on the left" -body {
+    zonal::layout::output_pin [list [strip VGND 90] [strip Y 246] [strip n1 342]] {} Y $rows
+} -result {0 {230 213 263 51 181}}
+
+test layout-pin-4 "a boxed strip takes the least shift, neighbours in either order" -body {
+    set left  [zonal::layout::output_pin [list [strip VGND 105] [strip Y 201] [strip n1 297]] {} Y $rows]
+    set right [zonal::layout::output_pin [list [strip n1 105] [strip Y 201] [strip VGND 297]] {} Y $rows]
+    list [lindex $left 0] [lindex $right 0]
+} -result {1 1}
+
+test layout-pin-5 "of two output strips the one needing less shift wins" -body {
+    zonal::layout::output_pin [list [strip VGND 105] [strip Y 201] [strip n1 297] [strip Y 500]] {} Y $rows
+} -result {0 {506 483 523 51 181}}
+
+test layout-pin-6 "a bridge of another net bounds the reach like a strip" -body {
+    zonal::layout::output_pin [list [strip VGND 105] [strip Y 201]] {{n 297 330 51 181}} Y $rows
+} -result {1 {229 184 246 51 181}}
+
+test layout-pin-7 "an output with no strip is refused" -body {
+    zonal::layout::output_pin [list [strip VGND 110]] {} Y $rows
+} -returnCodes error -result "output Y has no contact"
+
 cleanupTests

@@ -890,6 +890,15 @@ proc zonal::layout::output_pin {strips bridges net t} {
     set site [dict get $t site_width]
     set offset [dict get $t track_offset]
 
+    # The outermost strips lie 0.145 um inside their diffusion, which lies
+    # 0.14 um inside the cell, so a pin within 0.115 um past them keeps its
+    # li1 0.085 um from the cell's sides.
+    set xs {}
+    foreach strip $strips { lappend xs [dict get $strip x] }
+    foreach bridge $bridges { lappend xs [lindex $bridge 2] }
+    set leftmost  [expr {[tcl::mathfunc::min {*}$xs] - 23}]
+    set rightmost [expr {[tcl::mathfunc::max {*}$xs] + 23}]
+
     set best ""
     foreach strip $strips {
         if {[dict get $strip net] ne $net} continue
@@ -910,23 +919,23 @@ proc zonal::layout::output_pin {strips bridges net t} {
                 lappend obstacles [list [expr {$x1 - $cut / 2}] [expr {$x2 + $cut / 2}]]
             }
         }
-        set low -Inf
-        set high Inf
+        set low $leftmost
+        set high $rightmost
         foreach obstacle $obstacles {
             lassign $obstacle a b
             if {$b < $x} { set low [expr {max($low, $b + $li_space + $cut / 2)}] }
             if {$a > $x} { set high [expr {min($high, $a - $li_space - $cut / 2)}] }
         }
 
-        # least shift that puts a track within a site of the strip and in reach
+        # least shift that puts a track in reach, the nearest track taken
         for {set shift 0} {$shift < $site} {incr shift} {
             set found ""
             set first [expr {int(floor(($x - $site - $offset + $shift) / double($site)))}]
             for {set k $first} {$k <= $first + 2} {incr k} {
                 set track [expr {$offset - $shift + $site * $k}]
-                if {$track >= $low && $track <= $high && abs($track - $x) <= $site} {
+                if {$track < $low || $track > $high} continue
+                if {$found eq "" || abs($track - $x) < abs($found - $x)} {
                     set found $track
-                    break
                 }
             }
             if {$found eq ""} continue

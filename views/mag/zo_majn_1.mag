@@ -125,9 +125,8 @@ rect 329 116 521 159
 rect 363 82 521 116
 rect 329 51 521 82
 rect 753 51 899 159
-rect 1317 156 1397 159
 rect 1431 156 1543 159
-rect 1317 51 1543 156
+rect 1397 51 1543 156
 rect 1775 116 1809 159
 rect 1775 51 1809 82
 rect 753 17 787 51
@@ -346,7 +345,7 @@ flabel locali 581 240 615 274 0 FreeSans 0 0 0 0 B
 port 2 nsew signal input
 flabel locali 1593 240 1627 274 0 FreeSans 0 0 0 0 C
 port 3 nsew signal input
-flabel locali 1317 88 1351 122 0 FreeSans 0 0 0 0 Y
+flabel locali 1409 88 1443 122 0 FreeSans 0 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 29 -17 63 17 0 FreeSans 0 0 0 0 VGND
 port 5 nsew ground bidirectional
