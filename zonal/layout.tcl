@@ -341,7 +341,6 @@ proc zonal::layout::right_net {device side} {
 # ------------------------------------------------------------------------------
 
 proc zonal::layout::place {columns geometry} {
-    variable cut
     variable diff_space
     variable poly_space
     variable bar_over
@@ -372,7 +371,10 @@ proc zonal::layout::place {columns geometry} {
         if {$previous_poly ne ""} {
             set least [expr {$previous_poly + $poly_space - $poly_left}]
         }
+        # A band that cannot share its contact exactly, because the other
+        # band or a gate pad asks for more room, is spaced and bridged in li1.
         set exact {}
+        set bound [dict create]
         foreach band $bands {
             set device [dict get $column $band]
             set shapes [dict get $geometry [dict get $device name]]
@@ -382,33 +384,19 @@ proc zonal::layout::place {columns geometry} {
                 continue
             }
             set before_shapes [dict get $geometry [dict get $before name]]
-            set before_right [expr {[dict get $before x] + [lindex [dict get $before_shapes strips] end]}]
+            set before_x [dict get $before x]
+            dict set bound $band [expr {$before_x + [lindex [dict get $before_shapes diff] 2] \
+                + $diff_space - [lindex [dict get $shapes diff] 0]}]
             if {[dict get $device share]} {
-                dict set exact $band [expr {$before_right - [lindex [dict get $shapes strips] 0]}]
+                dict set exact $band [expr {$before_x + [lindex [dict get $before_shapes strips] end] \
+                    - [lindex [dict get $shapes strips] 0]}]
             }
         }
         set spaced $least
-        foreach band $bands {
-            set device [dict get $column $band]
-            set before [dict get $last $band]
-            if {$before eq "" || [dict exists $exact $band]} continue
-            set shapes [dict get $geometry [dict get $device name]]
-            set before_shapes [dict get $geometry [dict get $before name]]
-            set before_edge [expr {[dict get $before x] + [lindex [dict get $before_shapes diff] 2]}]
-            set spaced [expr {max($spaced, $before_edge + $diff_space - [lindex [dict get $shapes diff] 0])}]
+        dict for {band value} $bound {
+            if {![dict exists $exact $band]} { set spaced [expr {max($spaced, $value)}] }
         }
 
-        # A band that cannot share its contact exactly, because the other
-        # band or a gate pad asks for more room, is spaced and bridged in li1.
-        set bound [dict create]
-        foreach band [dict keys $exact] {
-            set device [dict get $column $band]
-            set shapes [dict get $geometry [dict get $device name]]
-            set before [dict get $last $band]
-            set before_shapes [dict get $geometry [dict get $before name]]
-            set before_edge [expr {[dict get $before x] + [lindex [dict get $before_shapes diff] 2]}]
-            dict set bound $band [expr {$before_edge + $diff_space - [lindex [dict get $shapes diff] 0]}]
-        }
         set x ""
         foreach candidate [lsort -integer -unique [dict values $exact]] {
             if {$candidate < $spaced} continue
