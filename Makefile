@@ -2,13 +2,15 @@
 # Makefile  zonal-sizer library flow
 # ==============================================================================
 
-CELLS  := zo_inv_1 zo_majn_1
-BUILD  := build
-SIZING ?= views/sizing
-ZONAL  := bin/zonal
-VIEWS  := mag cdl lef verilog
+CELLS   := zo_inv_1 zo_majn_1
+CORNERS := tt ss
+BUILD   := build
+SIZING  ?= views/sizing
+ZONAL   := bin/zonal
+VIEWS   := mag cdl lef lib
 
-.PHONY: all setup size views update-views test unit signoff check-access clean force
+.PHONY: all setup size views models extract liberty benches update-views \
+        test unit signoff check-access clean force
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -18,7 +20,8 @@ VIEWS  := mag cdl lef verilog
 # sizes as its decision.
 all: setup
 	@start=$$(date +%s); \
-	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing; status=$$?; \
+	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing && $(MAKE) models && \
+	$(MAKE) extract && $(MAKE) liberty benches; status=$$?; \
 	echo "time main job: $$(( $$(date +%s) - start )) s"; exit $$status
 
 setup:
@@ -45,12 +48,46 @@ view-%: force
 	$(ZONAL) cdl $* $(SIZING)/$*.tcl $(BUILD)/views/cdl/$*.cdl
 	$(ZONAL) verilog $* $(BUILD)/views/verilog/$*.v
 
-# Run by a developer before committing; CI never runs it.
+# ------------------------------------------------------------------------------
+# Characterisation and benches
+# ------------------------------------------------------------------------------
+
+models: $(CORNERS:%=$(BUILD)/models/%.spice)
+
+$(BUILD)/models/%.spice: force
+	$(ZONAL) models $* $@
+
+extract:
+	@start=$$(date +%s); signoff extract signoff/zonal.toml; status=$$?; \
+	echo "time extract: $$(( $$(date +%s) - start )) s"; exit $$status
+
+liberty:
+	rm -rf $(BUILD)/views/lib $(BUILD)/char
+	$(MAKE) $(foreach cell,$(CELLS),$(CORNERS:%=lib-$(cell)-%))
+
+lib-%: force
+	$(ZONAL) liberty $(call cell_of,$*) $(call corner_of,$*) \
+	    $(BUILD)/extracted/$(call cell_of,$*).spice \
+	    $(BUILD)/views/lib/$(call corner_of,$*)/$(call cell_of,$*).lib
+
+corner_of = $(lastword $(subst -, ,$(1)))
+cell_of   = $(patsubst %-$(call corner_of,$(1)),%,$(1))
+
+benches:
+	$(ZONAL) bench fo4 $(BUILD)/benches/fo4.sp $(CELLS)
+
+# Run by a developer before committing; CI never runs it.  The Verilog
+# repeats delays of the committed Liberty, so it is written again once the
+# new Liberty is in place.
 update-views:
-	rm -rf views/sizing $(VIEWS:%=views/%)
+	rm -rf views/sizing $(VIEWS:%=views/%) views/verilog
 	mkdir -p views
 	cp -r $(BUILD)/sizing views/sizing
 	for view in $(VIEWS); do cp -r $(BUILD)/views/$$view views/$$view || exit 1; done
+	cp $(BUILD)/benches/fo4.sp benches/fo4.sp
+	rm -rf $(BUILD)/views/verilog
+	for cell in $(CELLS); do $(ZONAL) verilog $$cell $(BUILD)/views/verilog/$$cell.v || exit 1; done
+	cp -r $(BUILD)/views/verilog views/verilog
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -106,4 +106,80 @@ test config-3.2 {non-finite weights are refused} -body {
 } -result {{weight sleep Inf is not a non-negative number}\
            {weight sleep NaN is not a non-negative number}}
 
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+set corners tests/cases/corners
+
+# The locked limits file holds the corners that signoff runs, and every own
+# simulation must run the same ones.
+proc lockedCorners {path} {
+    set corners {}
+    set name ""
+    foreach line [split [readFile $path] \n] {
+        if {[regexp {^\[\[corner\]\]} $line]} {
+            set name ""
+        } elseif {[regexp {^(\w+)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]
+                && $key in {name process vdd temp}} {
+            if {$key eq "name"} {
+                set name $value
+            } elseif {$name ne ""} {
+                dict set corners $name $key $value
+            }
+        }
+    }
+    return $corners
+}
+
+test config-4.1 {corners equal those of the locked limits} -body {
+    set ours [zonal::config::corners config/corners.tcl]
+    set locked [lockedCorners signoff/zonal.limits.toml]
+    set differ {}
+    foreach name [lsort -unique [concat [dict keys $ours] [dict keys $locked]]] {
+        foreach key {process vdd temp} {
+            if {![dict exists $ours $name $key] || ![dict exists $locked $name $key]
+                    || [dict get $ours $name $key] != [dict get $locked $name $key]} {
+                lappend differ $name.$key
+            }
+        }
+    }
+    list [dict keys $ours] $differ
+} -result {{tt ss} {}}
+
+test config-4.2 {a corner holds process, vdd and temp} -body {
+    dict get [zonal::config::corners config/corners.tcl] ss
+} -result {process ss vdd 1.6 temp 100}
+
+test config-4.3 {process that the kit has no section for} -body {
+    zonal::config::corners $corners/process.tcl
+} -returnCodes error -result "$corners/process.tcl:6: corner xx: process nokit\
+    is not one of tt, ss, sf, fs, ff"
+
+test config-4.4 {corner named twice} -body {
+    zonal::config::corners $corners/twice.tcl
+} -returnCodes error -result "$corners/twice.tcl:6: corner tt is given twice"
+
+test config-4.5 {supply that is not a number} -body {
+    zonal::config::corners $corners/vdd.tcl
+} -returnCodes error -result "$corners/vdd.tcl:5: corner tt: vdd nan is not a\
+    positive number"
+
+test config-4.6 {temperature one degree below absolute zero} -body {
+    zonal::config::corners $corners/temp.tcl
+} -returnCodes error -result "$corners/temp.tcl:5: corner cold: temp -274 is not\
+    a temperature"
+
+test config-4.7 {corner without its temperature} -body {
+    zonal::config::corners $corners/missing.tcl
+} -returnCodes error -match glob -result "$corners/missing.tcl:5: *-temp*"
+
+test config-4.8 {file with no corner} -body {
+    zonal::config::corners $corners/empty.tcl
+} -returnCodes error -result "$corners/empty.tcl:3: no corner is given"
+
+test config-4.9 {missing corner file} -body {
+    zonal::config::corners $corners/absent.tcl
+} -returnCodes error -match glob -result "$corners/absent.tcl:1: cannot be read*"
+
 finish

@@ -11,6 +11,7 @@ namespace eval zonal::config {
     variable templateNames  {min_finger_width min_length grid nband_max pband_max}
     variable line           0
     variable loads          0
+    variable processes      {tt ss sf fs ff}
 }
 
 # ------------------------------------------------------------------------------
@@ -278,4 +279,51 @@ proc zonal::config::template {path} {
         }
     }
     return [Values $entries]
+}
+
+# Returns a dict of corner name -> {process P vdd V temp T}, in file order.
+proc zonal::config::corners {path} {
+    variable loads
+    set store ::zonal::config::load[incr loads]
+    upvar #0 $store entries
+    set entries [dict create]
+    try {
+        set lines [script $path [dict create corner \
+            [list ::zonal::config::Corner $store]]]
+        if {[dict size $entries] == 0} {
+            error "$path:$lines: no corner is given"
+        }
+        return $entries
+    } finally {
+        unset entries
+    }
+}
+
+proc zonal::config::Corner {store line args} {
+    variable processes
+    upvar #0 $store entries
+    set usage "corner NAME -process P -vdd V -temp T"
+    if {[llength $args] == 0} {
+        error "wrong number of arguments: should be \"$usage\""
+    }
+    set options [options [lassign $args corner] \
+        {-process required -vdd required -temp required} $usage]
+    name corner $corner
+    if {[dict exists $entries $corner]} {
+        error "corner $corner is given twice"
+    }
+
+    set process [dict get $options -process]
+    if {$process ni $processes} {
+        error "corner $corner: process $process is not one of [join $processes {, }]"
+    }
+    set vdd [dict get $options -vdd]
+    if {![isAmount $vdd] || $vdd <= 0} {
+        error "corner $corner: vdd $vdd is not a positive number"
+    }
+    set temp [dict get $options -temp]
+    if {![isAmount [string trimleft $temp -]] || $temp < -273.15} {
+        error "corner $corner: temp $temp is not a temperature"
+    }
+    dict set entries $corner [dict create process $process vdd $vdd temp $temp]
 }

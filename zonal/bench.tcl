@@ -1,0 +1,784 @@
+# ==============================================================================
+# bench.tcl  Generated ngspice benches of the library
+# ==============================================================================
+
+package require Tcl 8.6
+package require zonal::spice 0.1
+package provide zonal::bench 0.1
+
+namespace eval zonal::bench {
+    variable reference  zo_inv_1
+    variable supplies   {VGND VNB VPB VPWR}
+    variable fanout     4           ;# load copies per unit of drive
+    variable iterations 5
+    variable tolerance  0.01
+    variable start      500e-12     ;# first guess of both ramps, 20-80 %
+    variable settle     6           ;# reference's hold, in longest full ramps
+    variable hold       10          ;# cells' hold, in longest full ramps
+    variable steps      50          ;# time steps in the shortest full ramp
+    variable rule       {rise_ratio {max 1} fall_ratio {max 1} voh {min 0.9} vol {max 0.1}}
+}
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+# CELLS is a list of topologies, each with two more keys: schematic (the CDL
+# path) and, optionally, extracted (the extracted netlist's path).
+proc zonal::bench::deck {name cells args} {
+    if {$name ne "fo4"} {
+        error "unknown bench $name: the only generated bench is fo4"
+    }
+    set options [Options $args]
+    if {[llength $cells] == 0} {
+        error "no cell is given"
+    }
+    return [Fo4 $cells $options]
+}
+
+proc zonal::bench::Options {words} {
+    variable iterations
+    variable start
+    set options [dict create -iterations $iterations -start $start -detail 0]
+    if {[llength $words] % 2 != 0} {
+        error "option [lindex $words end] has no value"
+    }
+    foreach {option value} $words {
+        if {![dict exists $options $option]} {
+            error "unknown option \"$option\": should be -iterations, -start or -detail"
+        }
+        dict set options $option $value
+    }
+
+    set count [dict get $options -iterations]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "-iterations $count is not a count of at least 1"
+    }
+    set first [dict get $options -start]
+    if {![string is double -strict $first] || $first <= 0} {
+        error "-start $first is not a positive time"
+    }
+    if {![string is boolean -strict [dict get $options -detail]]} {
+        error "-detail [dict get $options -detail] is not a boolean"
+    }
+    return $options
+}
+
+# Names that the fo4 deck prints for CELLS, in order; with DETAIL, every
+# node's own ratio too.
+proc zonal::bench::figures {cells {detail 0}} {
+    set names {ramp_iterations ramp_rise_ps ramp_fall_ps}
+    set details {}
+    foreach topology $cells {
+        set cell [dict get $topology name]
+        lappend names voh_$cell vol_$cell rise_ratio_$cell fall_ratio_$cell
+        set nodes [concat [dict get $topology outputs] [stages $topology]]
+        foreach vector [vectors $topology] {
+            foreach node [Moving $vector $nodes] {
+                foreach edge {rise fall} {
+                    lappend details [Detail $edge $cell $vector $node]
+                }
+            }
+        }
+    }
+    if {$detail} {
+        lappend names {*}$details
+    }
+    return $names
+}
+
+# Failed rows of the drive and level rule for CELL, each {NAME VALUE LIMIT},
+# from FIGURES as the fo4 deck prints them.
+proc zonal::bench::judge {figures cell} {
+    variable rule
+    set misses {}
+    dict for {figure bound} $rule {
+        lassign $bound sense limit
+        set name ${figure}_$cell
+        if {![dict exists $figures $name]} {
+            error "figure $name is missing"
+        }
+        set value [dict get $figures $name]
+        if {($sense eq "max" && $value > $limit) || ($sense eq "min" && $value < $limit)} {
+            lappend misses [list $name $value $limit]
+        }
+    }
+    return $misses
+}
+
+# DECK made runnable outside signoff: models, options, temperature, the vdd
+# parameter and the cell netlists follow its title line.
+proc zonal::bench::standalone {deck models temperature vdd netlists} {
+    set lines [split $deck \n]
+    set title [regsub {^\*\s*} [lindex $lines 0] ""]
+    set head [list \
+        [zonal::spice::header $title [file normalize $models] $temperature] \
+        ".param vdd = $vdd"]
+    foreach netlist $netlists {
+        lappend head [zonal::spice::netlist $netlist]
+    }
+    return [join [concat $head [lrange $lines 1 end]] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Logic of a topology
+# ------------------------------------------------------------------------------
+
+# Every net's value for one input vector, by switches: a device conducts when
+# its gate is known and on, and a net takes the value of the rails and inputs
+# that it reaches.  Nets that reach none are absent, and a fight reads x.
+proc zonal::bench::settle {topology values} {
+    set sources [dict merge [dict create VPWR 1 VGND 0] $values]
+    set devices [dict get $topology devices]
+    set known $sources
+
+    for {set pass 0} {$pass <= [llength $devices]} {incr pass} {
+        set parent [dict create]
+        foreach device $devices {
+            set gate [dict get $device gate]
+            if {![dict exists $known $gate]} continue
+            set on [expr {[dict get $device type] eq "nfet" ? 1 : 0}]
+            if {[dict get $known $gate] ne $on} continue
+            Join parent [dict get $device drain] [dict get $device source]
+        }
+
+        set reached [dict create]
+        dict for {net value} $sources {
+            set root [Root $parent $net]
+            if {![dict exists $reached $root]} {
+                dict set reached $root $value
+            } elseif {[dict get $reached $root] ne $value} {
+                dict set reached $root x
+            }
+        }
+
+        set next $sources
+        foreach device $devices {
+            foreach role {drain gate source} {
+                set net [dict get $device $role]
+                set root [Root $parent $net]
+                if {![dict exists $sources $net] && [dict exists $reached $root]} {
+                    dict set next $net [dict get $reached $root]
+                }
+            }
+        }
+        if {[lsort -stride 2 $next] eq [lsort -stride 2 $known]} {
+            return $known
+        }
+        set known $next
+    }
+    error "[dict get $topology name]: the devices do not settle for {$values}"
+}
+
+proc zonal::bench::Root {parent net} {
+    while {[dict exists $parent $net]} {
+        set net [dict get $parent $net]
+    }
+    return $net
+}
+
+proc zonal::bench::Join {parentName first second} {
+    upvar 1 $parentName parent
+    set first [Root $parent $first]
+    set second [Root $parent $second]
+    if {$first ne $second} {
+        dict set parent $second $first
+    }
+}
+
+# Value of EXPRESSION for VALUES; the function language reads as Tcl's expr.
+proc zonal::bench::function {expression values} {
+    return [expr [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]}]]
+}
+
+# Inner stage outputs: gate nets that are no pin and no supply.
+proc zonal::bench::stages {topology} {
+    variable supplies
+    set pins [concat [dict get $topology inputs] [dict get $topology outputs]]
+    set nodes {}
+    foreach device [dict get $topology devices] {
+        set gate [dict get $device gate]
+        if {$gate ni $pins && $gate ni $supplies && $gate ni $nodes} {
+            lappend nodes $gate
+        }
+    }
+    return $nodes
+}
+
+# Every input in every side state in which it switches an output or an inner
+# stage.  Each vector is a dict: input, side (the other inputs' values), and
+# before and after (the outputs' and stages' values with the input at 0 and
+# at 1).  The devices must give every output its function.
+proc zonal::bench::vectors {topology} {
+    set cell [dict get $topology name]
+    set inputs [dict get $topology inputs]
+    set outputs [dict get $topology outputs]
+    set functions [dict get $topology functions]
+    foreach output $outputs {
+        if {![dict exists $functions $output]} {
+            error "$cell: output $output has no function"
+        }
+    }
+    set nodes [concat $outputs [stages $topology]]
+
+    set vectors {}
+    foreach input $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $input]
+        set count [llength $others]
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set side [dict create]
+            for {set k 0} {$k < $count} {incr k} {
+                dict set side [lindex $others $k] [expr {($code >> ($count - 1 - $k)) & 1}]
+            }
+
+            set levels {}
+            foreach value {0 1} {
+                set values [dict merge $side [dict create $input $value]]
+                set nets [settle $topology $values]
+                set level [dict create]
+                foreach node $nodes {
+                    if {![dict exists $nets $node] || [dict get $nets $node] eq "x"} {
+                        error "$cell: net $node is not driven for {$values}"
+                    }
+                    dict set level $node [dict get $nets $node]
+                }
+                foreach output $outputs {
+                    set expected [function [dict get $functions $output] $values]
+                    if {[dict get $level $output] != $expected} {
+                        error "$cell: the devices give $output = [dict get $level $output]\
+                               for {$values}, but its function gives $expected"
+                    }
+                }
+                lappend levels $level
+            }
+
+            lassign $levels before after
+            if {$before ne $after} {
+                lappend vectors [dict create input $input side $side \
+                    before $before after $after]
+            }
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "$cell: no input switches an output"
+    }
+    return $vectors
+}
+
+proc zonal::bench::Moving {vector nodes} {
+    return [lmap node $nodes {
+        if {[dict get $vector before $node] == [dict get $vector after $node]} continue
+        set node
+    }]
+}
+
+proc zonal::bench::Detail {edge cell vector node} {
+    set label [dict get $vector input]
+    if {[dict size [dict get $vector side]] > 0} {
+        append label _
+        dict for {pin value} [dict get $vector side] {
+            append label $pin$value
+        }
+    }
+    return [string tolower ${edge}_${cell}_${label}_$node]
+}
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+proc zonal::bench::Read {path what} {
+    if {[catch {open $path r} channel]} {
+        error "$what $path cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    return [regsub -all {\n\+} [string map {\r\n \n} $text] " "]
+}
+
+# Fingers of every device of CELL in a CDL schematic as zonal::netlist::cdl
+# writes it: device -> list of {model width length}.
+proc zonal::bench::fingers {text cell path} {
+    set inside 0
+    set found 0
+    set fingers [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp {^[Xx](.+)_[0-9]+$} [lindex $words 0] -> device]} continue
+
+        set width ""
+        set length ""
+        foreach word [lrange $words 6 end] {
+            regexp -nocase {^w=(\S+)$} $word -> width
+            regexp -nocase {^l=(\S+)$} $word -> length
+        }
+        if {$width eq "" || $length eq ""} {
+            error "$path: finger [lindex $words 0] has no w= or no l="
+        }
+        dict lappend fingers $device [list [lindex $words 5] $width $length]
+    }
+    if {$found == 0} {
+        error "$path holds no subcircuit $cell"
+    }
+    return $fingers
+}
+
+# Capacitance in farads on NODE of CELL: every capacitor of the extracted
+# netlist with exactly one end on the node or one of its pieces (NODE__*).
+proc zonal::bench::wiring {text cell node} {
+    set total 0.0
+    set inside 0
+    set node [string tolower $node]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match c* $first] || [llength $words] < 4} continue
+
+        set ends 0
+        foreach net [lrange $words 1 2] {
+            set net [string tolower $net]
+            if {$net eq $node || [string match ${node}__* $net]} {
+                incr ends
+            }
+        }
+        if {$ends == 1} {
+            set total [expr {$total + [Value [lindex $words 3]]}]
+        }
+    }
+    return $total
+}
+
+# SPICE number with an optional scale suffix.
+proc zonal::bench::Value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?}
+    if {![regexp -nocase $pattern $text -> number suffix]} {
+        error "capacitance \"$text\" is not a number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$number * $scale}]
+}
+
+proc zonal::bench::Number {value} {
+    return [string trimright [string trimright [format %.6f $value] 0] .]
+}
+
+# ------------------------------------------------------------------------------
+# fo4 deck
+# ------------------------------------------------------------------------------
+
+proc zonal::bench::Fo4 {cells options} {
+    variable reference
+    variable fanout
+
+    set files [join [lmap topology $cells {dict get $topology file}] ", "]
+    set lines [list \
+        "* fo4 bench: drive of every stage against the reference inverter" \
+        "* [string repeat = 78]"]
+    foreach line [Wrap "Generated by zonal bench fo4 from $files, with sizes from the\
+            drawn schematics and wiring from the extracted netlists.  Do not edit."] {
+        lappend lines "* $line"
+    }
+
+    lappend lines {*}[Ruler Supplies] \
+        "vdd    vdd    0  {vdd}" \
+        "vload  vload  0  {vdd}"
+
+    lappend lines {*}[Ruler "Input ramps"] \
+        "* Unit pulses scaled to VDD.  The control section sets their times, the" \
+        "* reference's first and every cell's after it, so that the fixed point of" \
+        "* the ramps is found on runs that stop before the cells switch." \
+        "vunit_ref  unit_ref  0  pulse(0 1 0 1n 1n 1n 1)" \
+        "eramp_ref  ramp_ref  0  unit_ref 0 {vdd}" \
+        "vunit      unit      0  pulse(0 1 0 1n 1n 1n 1)" \
+        "eramp      ramp      0  unit 0 {vdd}"
+
+    set netlist [list "xref ramp_ref ref_y 0 0 vdd vdd $reference"]
+    for {set k 1} {$k <= $fanout} {incr k} {
+        lappend netlist "xref_l$k ref_y ref_l$k 0 0 vload vload $reference"
+    }
+    lappend lines {*}[Ruler "Reference into four copies"] {*}[Align $netlist]
+
+    set bounds [list [list ref ref_y]]
+    set measures {}
+    set names {}
+    foreach topology $cells {
+        set cell [dict get $topology name]
+        if {$cell in $names} {
+            error "cell $cell is given twice"
+        }
+        lappend names $cell
+        lappend lines {*}[Cell $topology measures bounds]
+    }
+
+    lappend lines {*}[Ruler Control] {*}[Control $names $measures $bounds $options] \
+        "" ".end"
+    return [join $lines \n]\n
+}
+
+proc zonal::bench::Ruler {title} {
+    return [list "" "* [string repeat - 78]" "* $title" "* [string repeat - 78]"]
+}
+
+proc zonal::bench::Wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split [regsub -all {\s+} [string trim $text] " "] " "] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    return [concat $lines [list $line]]
+}
+
+# Pads the instance names of each run of element lines to one column.
+proc zonal::bench::Align {lines} {
+    set out {}
+    set run {}
+    foreach line [concat $lines [list ""]] {
+        if {$line ne "" && ![string match {\**} $line]} {
+            lappend run $line
+            continue
+        }
+        if {[llength $run] > 0} {
+            set width [tcl::mathfunc::max {*}[lmap item $run {string length [lindex $item 0]}]]
+            foreach item $run {
+                regexp {^(\S+)\s+(.*)$} $item -> name rest
+                lappend out [format "%-*s  %s" $width $name $rest]
+            }
+            set run {}
+        }
+        lappend out $line
+    }
+    return [lrange $out 0 end-1]
+}
+
+# One instance per vector, each with its own load, and the reference into
+# each inner stage's replica.  Measures and bounds are appended to the
+# caller's lists, from which the control section is written.
+proc zonal::bench::Cell {topology measuresName boundsName} {
+    variable fanout
+    variable reference
+    upvar 1 $measuresName measures $boundsName bounds
+
+    set cell [dict get $topology name]
+    if {![dict exists $topology schematic]} {
+        error "$cell: no schematic is given"
+    }
+    set path [dict get $topology schematic]
+    set fingers [fingers [Read $path schematic] $cell $path]
+    set wiring ""
+    if {[dict exists $topology extracted] && [dict get $topology extracted] ne ""} {
+        set wiring [Read [dict get $topology extracted] "extracted netlist"]
+    }
+
+    set inputs [dict get $topology inputs]
+    set outputs [dict get $topology outputs]
+    set stages [stages $topology]
+    set nodes [concat $outputs $stages]
+    set load [expr {$fanout * [dict get $topology drive]}]
+
+    set lines [Ruler $cell]
+    set index 0
+    foreach vector [vectors $topology] {
+        incr index
+        set instance x${cell}_$index
+        set input [dict get $vector input]
+        set side [dict get $vector side]
+
+        set ports {}
+        foreach pin $inputs {
+            if {$pin eq $input} {
+                lappend ports ramp
+            } else {
+                lappend ports [expr {[dict get $side $pin] ? "vdd" : "0"}]
+            }
+        }
+        foreach pin $outputs {
+            lappend ports [string tolower ${cell}_${index}_$pin]
+        }
+
+        set moves [lmap node [Moving $vector $nodes] {
+            string cat $node [expr {[dict get $vector after $node] ? " rises then falls" : " falls then rises"}]
+        }]
+        set with [join [lmap {pin value} $side {string cat "$pin $value"}] ", "]
+        lappend lines "" "* $input rises then falls[expr {$with eq "" ? "" : " with $with"}]:\
+            [join $moves {, }]"
+
+        set netlist [list "$instance [join $ports] 0 0 vdd vdd $cell"]
+        foreach pin $outputs {
+            set net [string tolower ${cell}_${index}_$pin]
+            for {set k 1} {$k <= $load} {incr k} {
+                lappend netlist "x${net}_l$k $net ${net}_l$k 0 0 vload vload $reference"
+            }
+        }
+        lappend lines {*}[Align $netlist]
+
+        foreach node $nodes {
+            if {$node in $outputs} {
+                set probe [string tolower ${cell}_${index}_$node]
+                set bound ref
+                # settled levels with the input high, then low again
+                foreach level [list [dict get $vector after $node] [dict get $vector before $node]] \
+                        at {at_high end} {
+                    lappend measures [dict create kind level cell $cell probe $probe \
+                        level $level at $at]
+                }
+            } else {
+                set probe [string tolower $instance.$node]
+                set bound [string tolower ${cell}_$node]
+            }
+            if {$node ni [Moving $vector $nodes]} continue
+            foreach edge {rise fall} {
+                lappend measures [dict create kind edge cell $cell edge $edge \
+                    probe $probe bound $bound name [Detail $edge $cell $vector $node]]
+            }
+        }
+    }
+
+    foreach node $stages {
+        lappend lines {*}[Replica $topology $node $fingers $wiring]
+        lappend bounds [list [string tolower ${cell}_$node] [string tolower rep_${cell}_$node]]
+    }
+    return $lines
+}
+
+# The reference driving a copy of NODE's fanout gates, one device per drawn
+# finger, and the node's wiring, both divided by the stage's drive multiple.
+proc zonal::bench::Replica {topology node fingers wiring} {
+    variable reference
+    set cell [dict get $topology name]
+    set drive 1
+    if {[dict exists $topology stages $node]} {
+        set drive [dict get $topology stages $node]
+    }
+    set share [expr {1.0 / $drive}]
+    set output [string tolower rep_${cell}_$node]
+
+    set devices {}
+    set types {}
+    foreach device [dict get $topology devices] {
+        if {[dict get $device gate] ne $node} continue
+        if {![dict exists $fingers [dict get $device name]]} {
+            error "$cell: the schematic has no finger of device [dict get $device name]"
+        }
+        lappend devices $device
+        if {[dict get $device type] ni $types} {
+            lappend types [dict get $device type]
+        }
+    }
+
+    # The replica's drains share one free node, as the fanout's own drains
+    # swing, so that its gate-drain charge is counted; a fanout of one type
+    # keeps its drains on their rail.  The wiring is the extracted netlist's
+    # capacitance on the node, read here so that the deck stays fixed.
+    set netlist [list "x$output ramp $output 0 0 vdd vdd $reference"]
+    set multiplier [expr {$drive == 1 ? "" : " m=[Number $share]"}]
+    foreach device $devices {
+        set rail [expr {[dict get $device type] eq "nfet" ? "0" : "vload"}]
+        set drain [expr {[llength $types] > 1 ? "${output}_d" : $rail}]
+        set k 0
+        foreach finger [dict get $fingers [dict get $device name]] {
+            lassign $finger model width length
+            set name [string tolower x${output}_[dict get $device name]_[incr k]]
+            lappend netlist "$name $drain $output $rail $rail $model w=$width l=$length$multiplier"
+        }
+    }
+    if {$wiring ne ""} {
+        set farads [expr {[wiring $wiring $cell $node] * $share}]
+        lappend netlist "c$output $output 0 [Number [expr {$farads * 1e15}]]f"
+    }
+    return [concat [Ruler "$cell inner stage $node"] [Align $netlist]]
+}
+
+# ------------------------------------------------------------------------------
+# Control section
+# ------------------------------------------------------------------------------
+
+proc zonal::bench::Control {cells measures bounds options} {
+    variable tolerance
+    set limit [dict get $options -iterations]
+    set start [dict get $options -start]
+
+    set lines [list \
+        ".control" \
+        "set rise = $start" \
+        "set fall = $start" \
+        "set count = 0" \
+        "set converged = 0" \
+        "" \
+        "* fixed point of the ramps" \
+        "repeat $limit" \
+        "  let next = \$count + 1" \
+        "  set count = \"\$&next\"" \
+        {*}[Timing "  "] \
+        "  tran \$&step \$&end_ref 0 \$&step" \
+        {*}[Thresholds "  "] \
+        "  [Edge ref_rise ref_y rise]" \
+        "  [Edge ref_fall ref_y fall]" \
+        "  let rise_error = abs(ref_rise - \$rise) / \$rise" \
+        "  let fall_error = abs(ref_fall - \$fall) / \$fall" \
+        "  if rise_error <= $tolerance & fall_error <= $tolerance" \
+        "    set converged = 1" \
+        "    break" \
+        "  end" \
+        "  set rise = \"\$&ref_rise\"" \
+        "  set fall = \"\$&ref_fall\"" \
+        "end" \
+        "" \
+        "if \$converged = 0" \
+        "  echo \"error: the input ramps did not converge in $limit iterations\"" \
+        "else" \
+        "  * every cell" \
+        {*}[Timing "  "] \
+        "  tran \$&step \$&end 0 \$&step" \
+        {*}[Thresholds "  "] \
+        "  let at_high = start + rise_full + hold" \
+        "  let ramp_iterations = \$count" \
+        "  let ramp_rise_ps = \$rise * 1e12" \
+        "  let ramp_fall_ps = \$fall * 1e12" \
+        "" \
+        "  * bounds"]
+    foreach bound $bounds {
+        lassign $bound name probe
+        foreach edge {rise fall} {
+            lappend lines "  [Edge bound_${edge}_$name $probe $edge]"
+        }
+    }
+
+    set details {}
+    set index 0
+    foreach cell $cells {
+        set ratios {rise {} fall {}}
+        set levels {1 {} 0 {}}
+        lappend lines "" "  * $cell"
+        foreach measure $measures {
+            if {[dict get $measure cell] ne $cell} continue
+            set probe [dict get $measure probe]
+            if {[dict get $measure kind] eq "edge"} {
+                set edge [dict get $measure edge]
+                set name [dict get $measure name]
+                lappend lines "  [Edge time_[incr index] $probe $edge]" \
+                    "  let $name = time_$index / bound_${edge}_[dict get $measure bound]"
+                dict lappend ratios $edge $name
+                lappend details $name
+            } else {
+                lappend lines "  meas tran level_[incr index] find v($probe)\
+                    at=\$&[dict get $measure at] > /dev/null"
+                dict lappend levels [dict get $measure level] level_$index
+            }
+        }
+        foreach edge {rise fall} {
+            lappend lines {*}[worst ${edge}_ratio_$cell [dict get $ratios $edge] max "  "]
+        }
+        lappend lines \
+            {*}[worst high_$cell [dict get $levels 1] min "  "] \
+            {*}[worst low_$cell [dict get $levels 0] max "  "] \
+            "  let voh_$cell = high_$cell / supply" \
+            "  let vol_$cell = low_$cell / supply"
+    }
+
+    set names [concat {ramp_iterations ramp_rise_ps ramp_fall_ps} [concat {*}[lmap cell $cells {
+        list voh_$cell vol_$cell rise_ratio_$cell fall_ratio_$cell
+    }]]]
+    if {[dict get $options -detail]} {
+        lappend names {*}$details
+    }
+    lappend lines "" "  * figures"
+    foreach line [split [zonal::spice::report $names] \n] {
+        lappend lines "  $line"
+    }
+    lappend lines "end" ".endc"
+    return $lines
+}
+
+# Window times from the ramps: the reference switches first, every cell
+# after end_ref, and each level is held for a number of full ramps.
+proc zonal::bench::Timing {indent} {
+    variable settle
+    variable hold
+    variable steps
+    set lines {
+        "let rise_full = $rise / 0.6"
+        "let fall_full = $fall / 0.6"
+        "let longest = rise_full"
+        "let shortest = fall_full"
+        "if fall_full > rise_full"
+        "  let longest = fall_full"
+        "  let shortest = rise_full"
+        "end"
+        "let hold_ref = SETTLE * longest"
+        "let hold = HOLD * longest"
+        "let step = shortest / STEPS"
+        "let end_ref = longest + 2 * hold_ref + rise_full + fall_full"
+        "let start = end_ref"
+        "let end = start + 2 * hold + rise_full + fall_full"
+        "alter @vunit_ref[pulse] = [ 0 1 $&longest $&rise_full $&fall_full $&hold_ref 1 ]"
+        "alter @vunit[pulse] = [ 0 1 $&start $&rise_full $&fall_full $&hold 1 ]"
+    }
+    set values [list SETTLE $settle HOLD $hold STEPS $steps]
+    return [lmap line $lines {string cat $indent [string map $values $line]}]
+}
+
+proc zonal::bench::Thresholds {indent} {
+    return [list \
+        "${indent}let supply = v(vdd)\[0\]" \
+        "${indent}let low = 0.2 * supply" \
+        "${indent}let high = 0.8 * supply"]
+}
+
+# A 20-80 % transition.  The last crossings are taken, so that a glitch
+# before the edge is not measured.
+proc zonal::bench::Edge {name probe edge} {
+    if {$edge eq "rise"} {
+        return "meas tran $name trig v($probe) val=\$&low rise=last\
+            targ v($probe) val=\$&high rise=last > /dev/null"
+    }
+    return "meas tran $name trig v($probe) val=\$&high fall=last\
+        targ v($probe) val=\$&low fall=last > /dev/null"
+}
+
+# Control lines that set NAME to the largest (max) or least (min) of the
+# vectors VALUES.
+proc zonal::bench::worst {name values sense {indent ""}} {
+    if {$sense ni {max min}} {
+        error "sense $sense is not max or min"
+    }
+    if {[llength $values] == 0} {
+        error "$name has no value to take the $sense of"
+    }
+    set lines [list "${indent}let $name = 0 * vector([llength $values])"]
+    set k 0
+    foreach value $values {
+        lappend lines "${indent}let $name\[$k\] = $value"
+        incr k
+    }
+    lappend lines "${indent}let $name = vec$sense\($name\)"
+    return $lines
+}

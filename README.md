@@ -1,6 +1,6 @@
 # zonal-sizer
 
-zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Widths are meant to be chosen on the netlist that Magic extracts from each cell's own layout, so that diffusion and li1 parasitics are measured rather than guessed; that sizing loop is not built yet, and the present decisions are the topologies' start sizes.
+zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are meant to be chosen on the same extracted netlist, so that diffusion and li1 parasitics are measured rather than guessed; that sizing loop is not built yet, and the present decisions are the topologies' start sizes.
 
 ## Commands
 
@@ -8,10 +8,12 @@ Two commands do all set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: writes the sizing decisions into `build/sizing/` and draws every cell's views under `build/views/` |
+| `make` | The main job: writes the sizing decisions into `build/sizing/`, draws every cell's views under `build/views/`, writes the model subsets under `build/models/`, extracts every cell into `build/extracted/`, characterises it into `build/views/lib/CORNER/` and writes the fo4 bench `build/benches/fo4.sp` |
 | `make test` | Runs the main job if needed, the unit tests (`tclsh tests/all.tcl`, closing with `N passed, N failed`), then `signoff run signoff/zonal.toml` |
 
-`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. `make update-views` copies the built decisions and views over the committed ones under `views/`, whole folders at a time, and is run before a commit.
+`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. Its Verilog repeats path delays from the committed typical Liberty (`views/lib/tt/`), so a new cell stops `make views` until `make models extract liberty` and `make update-views` have committed its first Liberty. `make update-views` copies the built decisions, views, Liberty and fo4 bench over the committed ones, whole folders at a time, then writes the Verilog again from the Liberty just copied and copies it too. It is run before a commit.
+
+The corners are in `config/corners.tcl` (tt at 1.8 V and 25 C, ss at 1.6 V and 100 C, as the kit's own Liberty files) and the table indices in `config/characterise.tcl`. Every ngspice run loads the model subset of its corner (the kit's parameter files, models_global and only the nfet_01v8 and pfet_01v8_hvt subcircuits), sets `gmin=1e-16 abstol=1e-15` and runs one thread.
 
 ## Tools
 
@@ -24,10 +26,11 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 | Folder | Contents |
 |---|---|
 | `cells/` | topology files, read by a safe interpreter |
-| `config/` | row template and cost weights |
+| `config/` | row template, cost weights, corners and characterisation tables |
 | `zonal/` | the Tcl packages, and the Magic batch scripts under `zonal/magic/` |
-| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`) and `setup` |
-| `views/` | committed sizing decisions and views, all generated |
+| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`, `models`, `liberty`, `bench`) and `setup` |
+| `benches/` | the fo4 bench (generated), the threshold and off-nfet benches, and the input-energy study |
+| `views/` | committed sizing decisions, views and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | design notes, the design review record and the band probe |
 | `tests/` | tcltest files, the runner `tests/all.tcl`, known misses in `tests/misses.txt`, inputs under `tests/cases/` |
