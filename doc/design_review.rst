@@ -5,15 +5,19 @@ zonal-sizer design review
 zonal-sizer sizes each standard cell in a closed loop. Every candidate is drawn
 in Magic with the PDK's device generators, matched with its CDL, extracted by
 ``signoff extract`` and simulated in ngspice, and the views are drawn from the
-decision that the loop commits. This record holds the findings of the two reviews
+decision that the loop commits. This record holds the findings of the reviews
 of the plan, the fix for each and the test or run that covers it. The plan of
-record is revision 2.
+record is revision 3.
 
 This build contains the topology reader, the layout generator, the .mag, CDL,
-LEF, GDS and Verilog views of zo_inv_1 and zo_majn_1 at their start sizes, and
-signoff's drawn checks (drc, abutment, lvs, pex, lef, original), its logic
-check against the Verilog models and its rebuilt check. A finding whose test
-belongs to a later part stays open under its key in signoff/pending.
+LEF, GDS and Verilog views of zo_inv_1 and zo_majn_1 at their start sizes, the
+model subsets, Liberty at tt and ss from the project's own ngspice runs on the
+netlists of ``signoff extract`` with wire resistance, Verilog path delays from
+the committed Liberty, and the fo4, threshold and off-nfet benches. signoff's
+drawn checks (drc, abutment, lvs, pex, lef, original), its logic, liberty and
+arcs checks, its rebuilt check and the measured spec rows run in CI. A finding
+whose test belongs to a later part stays open under its key in
+signoff/pending.
 
 
 1. First review
@@ -47,8 +51,11 @@ requirement was eased. The findings are listed in the following table.
      - Every input, the reference's included, is a straight ramp whose 20 to
        80% time is the reference's FO4 transition at that corner,
        iterated to a fixed point within 1%.
-     - The fo4 bench on zo_majn_1 at tt and ss. Not built yet; the item stays
-       on the pending list (``bench:fo4``).
+     - The fo4 bench at tt and ss under signoff's spec check. Its ramps
+       converge in 3 iterations at both corners (263 ps rise and 686 ps
+       fall at tt, 391 ps and 1166 ps at ss). zo_majn_1 at its start sizes
+       misses the rule (section 6), so the feasible point that the fix
+       promises is not shown yet (``cell:zo_majn_1``).
    * - R2
      - Drive rule on the output edge only
      - A minimum inner stage behind a reference-strength output inverter
@@ -59,10 +66,12 @@ requirement was eased. The findings are listed in the following table.
      - Every stage output, inner nodes included, is held to the reference
        driving an equal load, which is a replica of the node's fanout gates
        plus its extracted wiring, divided by the stage's drive multiple.
-     - The drive-rule unit test (minimum inner stage rejected, reference
-       strength passes, a stack one grid step short fails) and the worst-stage
-       ratios of the fo4 bench. Not built yet; the item stays on the pending
-       list (``bench:fo4``).
+     - tests/bench.test runs the fo4 generator on two schematic buffers
+       (tests/cases/drive). The minimum inner stage fails with a rise ratio of
+       1.81 at the inner node while the output passes at 0.58. The
+       reference-strength buffer misses the fall bound by 0.4% at its output
+       (``bench-drive-3``, a listed miss, finding D1). The stack one grid step
+       short belongs to the sizing loop (``loop:descent``).
    * - R3
      - Undrawable totals, and folded devices unlike one wide device
      - With a 0.52 um n band and the 0.42 um floor no nfet total from 0.53 to
@@ -80,8 +89,8 @@ requirement was eased. The findings are listed in the following table.
        tests/readback.test, which reads back the drawn sizes for 1 to 12
        fingers of each device type. Both run under ``make test``. The
        11-finger threshold (pre-layout against extracted within 1 mV) and the
-       ss simulation of a 6-finger 4.5 um device are not built yet; the item
-       stays on the pending list (``bench:threshold``).
+       ss simulation of a 6-finger 4.5 um device are not built yet; they
+       come with the reference search (``loop:reference``).
    * - R4
      - The search cannot leave an infeasible start
      - An output pull-up that starts at 1.0 um rises in 276 ps against a
@@ -108,9 +117,11 @@ requirement was eased. The findings are listed in the following table.
        load, same currents), ss only for candidates that pass tt and lower the
        cost, relative steps, a count of 80 evaluations, and evaluations
        remembered by their sizes.
-     - The timed ``make size`` on 2 cores, which prints evaluations and wall
-       time per cell, and the model subset unit test. Not built yet; the item
-       stays on the pending list (``loop:descent``).
+     - tests/models.test, which requires the subset and the whole library to
+       print the same on and off currents of both devices at tt and ss, and
+       refuses a netlist with any other device. The subset loads in 0.06 s
+       against 3.3 s for the whole library. The timed ``make size`` on 2
+       cores is not built yet (``loop:descent``).
    * - R6
      - Liberty tables on finger-level netlists break their budget
      - zo_majn_1 with 17.4 um pfets extracts to about 120 devices, and one
@@ -121,8 +132,12 @@ requirement was eased. The findings are listed in the following table.
      - The table size is set from a timed run of the widest extracted cell
        (5 by 5 when 7 by 7 does not fit), the R1 fix keeps the pull-ups far
        smaller, and the characteriser prints its time per cell and corner.
-     - The timed characterisation in CI. Not built yet; the item stays on the
-       pending list (``view:liberty``).
+     - The timed characterisation in CI, which prints its time per cell and
+       corner. zo_majn_1 at its start sizes (16 devices) runs 588 transients
+       a corner on a 7 by 7 table. Two corners side by side on 2 cores took
+       48 s and 46 s, against about 140 core-seconds for a cell at both
+       corners in the plan's budget, so the tables are 7 by 7
+       (config/characterise.tcl).
    * - R7
      - Planted faults end in a failed build, which is no catch
      - With S and A0 exchanged, one arc of zo_mux2ib_1 does not switch, its
@@ -162,9 +177,13 @@ requirement was eased. The findings are listed in the following table.
      - medium
      - ``gmin=1e-16 abstol=1e-15`` under [spice] in signoff/zonal.toml and in
        each deck of the project. At 1e-16 the off nfet reads 0.4% high.
-     - The off-nfet probe through ``signoff sim``, which must read 0.045 pA
-       within 1%. Not built yet; the item stays on the pending list
-       (``view:liberty``).
+     - tests/spice.test. The off-nfet bench (benches/off_nfet.sp) through
+       ``signoff sim`` reads 0.0454 pA at 27 C, within 1% of 0.045 pA, and
+       0.0404 pA at the tt corner's 25 C, within 1% of the project's own
+       session. The plan's 0.045 pA is the current at ngspice's default
+       27 C. The same test holds leakage power equal to VDD times the off
+       current, and signoff's arcs check holds three leakage states of each
+       Liberty file within its factor of 1.35.
    * - R10
      - A reference chosen by its own cost makes the library infeasible
      - The least-cost balanced reference is the fastest one (Ln = 0.15 um),
@@ -501,3 +520,156 @@ transitions by 0.2% and its tt leakage by 0.04%. From pre-layout to extracted
 netlists at ss, zo_inv_1 slowed by 4.7% (fall) and 5.2% (rise) and zo_majn_1
 by 9.6% and 13.6%, about half of it wiring, so the margins of the schematic
 study will not carry over.
+
+
+5. Review of revision 3
+=======================
+
+Revision 3 of the plan answers the first two cells, the second review's cases
+and two studies, and one reviewer then worked its cases by hand against the
+kit's rules and signoff's documented behaviour. Its findings and their state
+in this build are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 28 24 24
+
+   * - #
+     - Finding
+     - Fix in the plan
+     - Covered by
+     - State in this build
+   * - S1
+     - The least-area reference makes the mirror carry cell infeasible
+     - The reference is the length, among those under which zo_majn_1
+       becomes feasible, with the least sum of both cells' areas.
+     - The reference trace, and zo_majn_1 meeting the drive rule at tt and
+       ss under the chosen reference.
+     - Open (``loop:reference``).
+   * - P1
+     - The first generator cannot draw the cells that the rule needs
+     - Section 6 of the plan: series strings, poly columns, inner stages
+       and transmission gates.
+     - The sized mirror drawing clean, a stacked zo_majn_1, and zo_inv_1 at
+       most 1.84 um wide.
+     - Open (``cell:zo_majn_1``, ``loop:stacking``).
+   * - C1
+     - The cost and the kit comparison leave out the input capacitance
+     - The cost counts a zo_inv_1 before each input.
+     - The cost's unit test and the compare bench.
+     - Open (``loop:descent``, ``bench:compare``).
+   * - C2
+     - Searching every cell in each CI run breaks the CI limit
+     - CI replays every decision and searches one small cell.
+     - CI's stage times on 2 cores.
+     - Open (``loop:determinism``).
+   * - C3
+     - The rebuilt check demands equal simulated figures on two machines
+     - Views that repeat simulated figures are written from committed
+       figures.
+     - The Verilog path delays are read from the committed typical Liberty
+       (tests/netlist.test, ``netlist-5.*``), and signoff's rebuilt check
+       holds the Liberty within 1% and the Verilog exactly on a clean clone
+       in CI.
+     - Fixed for the Verilog. The datasheet is not built yet
+       (``view:datasheet``).
+   * - H1
+     - The majority-cell fault still ends in a failed build
+     - Both cell faults build with ``make views`` alone.
+     - signoff's faults check.
+     - Open (``fault:majn_inner_node_cut``).
+   * - H2
+     - Views written from the committed Liberty lag one update behind
+     - ``make update-views`` copies the new Liberty, then writes the Verilog
+       again from the copy; a cell without committed Liberty stops
+       ``make views`` with a message.
+     - The Makefile's two stages, ``netlist-5.8`` (the message names the
+       cell and the targets) and signoff's rebuilt check on a clean clone.
+     - Fixed.
+   * - H3
+     - The datasheet repeats fresh simulated figures
+     - Bench reports are committed and the datasheet is written from them.
+     - The benches' own comparisons.
+     - Open (``view:datasheet``, ``bench:compare``, ``bench:leakage``).
+   * - H4
+     - A transmission-gate column cannot hold two pads
+     - Two gates never share a column.
+     - zo_mux2ib_1 drawing clean.
+     - Open (``cell:zo_mux2ib_1``).
+   * - H5
+     - Sizing decisions are never rebuilt, and their hashes miss inputs
+     - Only the test cell's decision is rebuilt, and every decision records
+       the hashes of its inputs.
+     - Replay's refusal as a unit test, and CI's search of the test cell.
+     - Open (``loop:determinism``).
+   * - E1
+     - Capacitance-only extraction makes every cell look faster than its
+       layout
+     - signoff/zonal.toml sets ``parasitics = "rc"``, and the characteriser
+       and the benches simulate the netlist that ``signoff extract`` writes
+       with it.
+     - doc/probes/parasitics.sh characterises both cells on both netlists.
+       Its run (doc/probes/parasitics.txt) found the rc tables up to 18.4%
+       slower in delay and 22.8% in transition for zo_majn_1 at tt, and up
+       to 16.4% and 19.9% for zo_inv_1. signoff's arcs check compares every
+       Liberty table with its own run of the rc netlist within 5%, and
+       Liberty written from the c netlists failed it (section 6.5).
+     - Fixed.
+
+
+6. Found while characterising
+=============================
+
+6.1 D1, a buffer of reference stages misses the fall bound
+----------------------------------------------------------
+
+The drive rule holds every stage output against the reference driven by a
+straight ramp into an equal load. A two-stage buffer whose inner and output
+stages both have the reference's sizes (tests/cases/drive) falls 0.4% slower
+at its output than the reference (ratio 1.0043 at tt, 1.0039 at ss), because
+the output stage is driven by the inner node, whose last few percent of
+swing follow the slow falling input ramp. A finer time step gives the same
+figure. The case stays in tests/bench.test as the listed miss
+``bench-drive-3``. The rule must decide how an inner stage's own edge enters
+the bound before a cell with inner stages is sized, and the item stays on the
+pending list (``bench:fo4``).
+
+6.2 D2, energy tables take each entry's worst side state
+--------------------------------------------------------
+
+Each Liberty entry holds the largest value over the side states, for energy
+as for delay. The rise and fall energy of one entry can then come from two
+different side states, and zo_majn_1's rise plus fall energy at tt stands at
+1.28 times signoff's own run of one side state (46.3 fJ against 36.2 fJ),
+against the arcs check's factor of 1.35. At ss the figure is 1.21. A larger
+cell can cross the factor, and the choice must be revisited when the compare
+bench is written.
+
+6.3 D3, default charge tolerance
+--------------------------------
+
+With ngspice's default chgtol of 10 fC, about ten times the charge of the
+smallest load, slews came out up to 6% long. The characteriser adds
+``reltol=1e-4 trtol=1 chgtol=1e-17`` to the common options, which held
+zo_inv_1 within 0.6% of a run with 4,000 steps a window.
+
+6.4 D4, signoff's runs at ss
+----------------------------
+
+At ss, signoff's run of the fo4 bench gave ramps of 390.7 ps and 1166.1 ps
+and a rise ratio of 4.803 for zo_majn_1. The deck, netlist and model files
+that it left in its run folder, run here with ngspice-45, give 389.8 ps,
+1163.2 ps and 4.813, the same as the project's model subset. At tt the two
+agree in every digit. The 0.2 to 0.3% difference was not traced and lies
+within every tolerance in use.
+
+6.5 E1 against signoff's arcs check
+-----------------------------------
+
+To show that the arcs check covers E1, both cells were characterised in a
+scratch copy of this build on the netlists that ``signoff extract`` writes
+with ``parasitics = "c"``, and ``signoff run signoff/zonal.toml --only arcs``
+was run on those Liberty files with the configuration's ``"rc"``. It failed 9
+of 64 items, every one a rise delay or slew of the Liberty that was faster
+than signoff's run of the rc netlist, by up to 16.0% (zo_majn_1, C to Y rise
+slew at tt into 181 fF). The same check passes on the committed Liberty.
