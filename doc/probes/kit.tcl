@@ -14,12 +14,13 @@
 lappend auto_path zonal
 package require zonal::config
 package require zonal::spice
+package require zonal::liberty
 
 set cells {
-    zo_inv_1               {A}     Y  {!$A}
-    sky130_fd_sc_hd__inv_1 {A}     Y  {!$A}
-    zo_majn_1              {A B C} Y  {!(($A&&$B)||($C&&($A||$B)))}
-    sky130_fd_sc_hd__maj3_1 {A B C} X {($A&&$B)||($B&&$C)||($A&&$C)}
+    zo_inv_1                {A}     Y  {!A}
+    sky130_fd_sc_hd__inv_1  {A}     Y  {!A}
+    zo_majn_1               {A B C} Y  {!((A&B)|(C&(A|B)))}
+    sky130_fd_sc_hd__maj3_1 {A B C} X  {(A&B)|(B&C)|(A&C)}
 }
 set corners [zonal::config::corners config/corners.tcl]
 
@@ -156,6 +157,26 @@ proc leakage {corner cell inputs output} {
     return [zonal::spice::parse $output $names]
 }
 
+# Input voltage at which an inverter's output equals its input, as a share
+# of VDD.
+proc threshold {corner cell} {
+    global corners
+    set vdd [dict get $corners $corner vdd]
+    set deck [header $corner]
+    append deck "vin a 0 0\n"
+    append deck [instance vm $cell [dict create A a Y y VGND 0 VNB 0 VPB vdd VPWR vdd]] \n
+    append deck ".control
+dc vin 0 $vdd 1e-4
+meas dc crossing find v(a) when v(y)=v(a)
+let share = crossing / $vdd
+[zonal::spice::report share]
+.endc
+.end
+"
+    set output [zonal::spice::run build/probes/kit/vm_${cell}_$corner $deck]
+    return [dict get [zonal::spice::parse $output share] share]
+}
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -174,21 +195,12 @@ foreach corner [dict keys $corners] {
         set worst_rise 0
         set worst_fall 0
         set vdd [dict get $corners $corner vdd]
-        set others {}
+        set topology [dict create inputs $inputs functions [dict create $output $function]]
         foreach input $inputs {
-            set others [lsearch -all -inline -not -exact $inputs $input]
-            set count [llength $others]
-            for {set state 0} {$state < (1 << $count)} {incr state} {
-                set side [dict create]
-                foreach pin $others bit [split [format %0*b $count $state] ""] {
-                    dict set side $pin $bit
-                    set $pin $bit
-                }
-                set $input 0
-                set low [expr $function]
-                set $input 1
-                if {$low == [expr $function]} continue
-
+            set state 0
+            foreach arc [zonal::liberty::sideStates $topology $input $output] {
+                set side [dict get $arc side]
+                incr state
                 set values [arc $corner $cell $inputs $output $input $side $rise $fall $period \
                     ${cell}_${corner}_${input}_$state]
                 set levels [list [dict get $values level_a] [dict get $values level_b]]
@@ -204,6 +216,10 @@ foreach corner [dict keys $corners] {
             }
         }
         puts [format "  %-24s %8.4f %8.2g %10.3f %10.3f" $cell $voh $vol $worst_rise $worst_fall]
+    }
+
+    foreach cell {zo_inv_1 sky130_fd_sc_hd__inv_1} {
+        puts [format "  threshold of %s: %.4f VDD" $cell [threshold $corner $cell]]
     }
 
     puts "  leakage per input state, pW, VPWR and VPB apart"
