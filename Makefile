@@ -8,6 +8,7 @@ BUILD   := build
 SIZING  ?= views/sizing
 ZONAL   := bin/zonal
 VIEWS   := mag cdl lef lib
+DRAWN   := mag gds lef cdl verilog
 
 .PHONY: all setup size views models extract liberty benches update-views \
         test unit signoff check-access clean force
@@ -20,8 +21,8 @@ VIEWS   := mag cdl lef lib
 # sizes as its decision.
 all: setup
 	@start=$$(date +%s); \
-	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing && $(MAKE) models && \
-	$(MAKE) extract && $(MAKE) liberty benches; status=$$?; \
+	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing && \
+	$(MAKE) liberty benches; status=$$?; \
 	echo "time main job: $$(( $$(date +%s) - start )) s"; exit $$status
 
 setup:
@@ -35,18 +36,20 @@ size:
 	done
 
 # Each cell is drawn in a folder of its own, because cells share device
-# subcells and parallel runs would write the same files.
+# subcells and parallel runs would write the same files.  The Verilog comes
+# last: a new cell without committed Liberty stops it, and every drawn view
+# must then be in place for extract and liberty.
 views:
-	rm -rf $(BUILD)/views $(BUILD)/draw
+	rm -rf $(DRAWN:%=$(BUILD)/views/%) $(BUILD)/draw
 	$(MAKE) $(CELLS:%=view-%)
 	mkdir -p $(BUILD)/views/mag
 	for cell in $(CELLS); do cp $(BUILD)/draw/$$cell/*.mag $(BUILD)/views/mag/ || exit 1; done
+	for cell in $(CELLS); do $(ZONAL) verilog $$cell $(BUILD)/views/verilog/$$cell.v || exit 1; done
 
 view-%: force
 	$(ZONAL) draw $* $(SIZING)/$*.tcl $(BUILD)/draw/$*
 	$(ZONAL) export $* $(BUILD)/draw/$* $(BUILD)/views/gds $(BUILD)/views/lef
 	$(ZONAL) cdl $* $(SIZING)/$*.tcl $(BUILD)/views/cdl/$*.cdl
-	$(ZONAL) verilog $* $(BUILD)/views/verilog/$*.v
 
 # ------------------------------------------------------------------------------
 # Characterisation and benches
@@ -61,7 +64,7 @@ extract:
 	@start=$$(date +%s); signoff extract signoff/zonal.toml; status=$$?; \
 	echo "time extract: $$(( $$(date +%s) - start )) s"; exit $$status
 
-liberty:
+liberty: models extract
 	rm -rf $(BUILD)/views/lib $(BUILD)/char
 	$(MAKE) $(foreach cell,$(CELLS),$(CORNERS:%=lib-$(cell)-%))
 
@@ -73,13 +76,16 @@ lib-%: force
 corner_of = $(lastword $(subst -, ,$(1)))
 cell_of   = $(patsubst %-$(call corner_of,$(1)),%,$(1))
 
-benches:
+benches: extract
 	$(ZONAL) bench fo4 $(BUILD)/benches/fo4.sp $(CELLS)
 
 # Run by a developer before committing; CI never runs it.  The Verilog
 # repeats delays of the committed Liberty, so it is written again once the
 # new Liberty is in place.
 update-views:
+	@for path in $(BUILD)/sizing $(VIEWS:%=$(BUILD)/views/%) $(BUILD)/benches/fo4.sp; do \
+	    [ -e $$path ] || { echo "update-views: $$path is missing, so nothing is copied"; exit 1; }; \
+	done
 	rm -rf views/sizing $(VIEWS:%=views/%) views/verilog
 	mkdir -p views
 	cp -r $(BUILD)/sizing views/sizing

@@ -68,10 +68,11 @@ requirement was eased. The findings are listed in the following table.
        plus its extracted wiring, divided by the stage's drive multiple.
      - tests/bench.test runs the fo4 generator on two schematic buffers
        (tests/cases/drive). The minimum inner stage fails with a rise ratio of
-       1.81 at the inner node while the output passes at 0.58. The
-       reference-strength buffer misses the fall bound by 0.4% at its output
-       (``bench-drive-3``, a listed miss, finding D1). The stack one grid step
-       short belongs to the sizing loop (``loop:descent``).
+       1.81 at the inner node, where its output rises at 0.58 and falls at
+       1.01. The reference-strength buffer misses the fall bound by 0.4% at
+       its output (``bench-drive-3``, a listed miss, finding D1), and
+       ``bench-drive-6`` holds its figures where D1 found them. The stack one
+       grid step short belongs to the sizing loop (``loop:descent``).
    * - R3
      - Undrawable totals, and folded devices unlike one wide device
      - With a 0.52 um n band and the 0.42 um floor no nfet total from 0.53 to
@@ -181,9 +182,10 @@ requirement was eased. The findings are listed in the following table.
        ``signoff sim`` reads 0.0454 pA at 27 C, within 1% of 0.045 pA, and
        0.0404 pA at the tt corner's 25 C, within 1% of the project's own
        session. The plan's 0.045 pA is the current at ngspice's default
-       27 C. The same test holds leakage power equal to VDD times the off
-       current, and signoff's arcs check holds three leakage states of each
-       Liberty file within its factor of 1.35.
+       27 C. The characteriser's leakage is held to a hand calculation in
+       tests/liberty.test (a cell of ideal switches leaks 2 V^2 / roff, 6.48
+       pW, in each state), and signoff's arcs check holds three leakage
+       states of each Liberty file within its factor of 1.35.
    * - R10
      - A reference chosen by its own cost makes the library infeasible
      - The least-cost balanced reference is the fastest one (Ln = 0.15 um),
@@ -584,7 +586,9 @@ in this build are listed in the following table.
        again from the copy; a cell without committed Liberty stops
        ``make views`` with a message.
      - The Makefile's two stages, ``netlist-5.8`` (the message names the
-       cell and the targets) and signoff's rebuilt check on a clean clone.
+       cell and the targets), tests/flow.test (a new cell brought in by
+       those targets in a scratch copy) and signoff's rebuilt check on a
+       clean clone.
      - Fixed.
    * - H3
      - The datasheet repeats fresh simulated figures

@@ -195,6 +195,67 @@ test liberty-3.3 {tables from measures hold the slower side state} -body {
     lmap input {A B C} {dict get $figures tables Y $input cell_fall}
 } -result {{{0.2 0.2} {0.2 0.2}} {{0.2 0.2} {0.2 0.2}} {{0.2 0.2} {0.2 0.2}}}
 
+# Measures made up for a plan of CELL: every delay and slew 0.1 ns, the
+# input charge of side state 0 FIRST and of the others SECOND (in C, with
+# the sign a rising input gives), and the supply charge of each transient
+# from CHARGE, a command prefix called with the transient.
+proc madeUp {topology settings first second charge} {
+    set transients [zonal::liberty::plan $topology $settings]
+    set states [zonal::liberty::assignments [dict get $topology inputs]]
+    set values [dict create]
+    for {set k 0} {$k < [llength $states]} {incr k} {
+        dict set values l${k}_vpwr 0.0
+        dict set values l${k}_vpb 0.0
+    }
+    foreach transient $transients {
+        dict with transient {}
+        dict set values ${name}_delay 1e-10
+        dict set values ${name}_slew 1e-10
+        dict set values ${name}_qpwr [{*}$charge $transient]
+        dict set values ${name}_qpb 0.0
+        set sign [expr {$level ? -1 : 1}]
+        dict set values ${name}_qin [expr {$sign * ($state == 0 ? $first : $second)}]
+        dict set values ${name}_vend [expr {$rises ? 1.8 : 0}]
+    }
+    return [list $transients $states $values]
+}
+
+proc noCharge {transient} {
+    return 0.0
+}
+
+test liberty-3.4 {pin capacitance takes the larger side state, in either order} -body {
+    set topology {name zo_case drive 1 inputs {A B} outputs Y functions {Y {A ^ B}}}
+    lmap {first second} {3.6e-15 9e-15 9e-15 3.6e-15} {
+        lassign [madeUp $topology $small $first $second noCharge] transients states values
+        dict get [zonal::liberty::figures $topology $transients $states $values \
+            $tt $small] capacitance A
+    }
+} -result {{0.005 0.005} {0.005 0.005}}
+
+# The supplies deliver 2 fJ inside the cell on every edge, and on a rising
+# output the charge of the load too, which at drive 4 is four times the
+# index.
+proc driveCharge {transient} {
+    set energy 2e-15
+    if {[dict get $transient rises]} {
+        set energy [expr {$energy + [dict get $transient load] * 1e-12 * 1.8 * 1.8}]
+    }
+    return [expr {-$energy / 1.8}]
+}
+
+test liberty-3.5 {the load's C V^2 comes off at the drive's own load} -body {
+    set topology [dict replace [switchCell zo_switch_4] drive 4]
+    lassign [madeUp $topology $small 1e-15 1e-15 driveCharge] transients states values
+    set tables [dict get [zonal::liberty::figures $topology $transients $states $values \
+        $tt $small] tables Y A]
+    lmap quantity {rise_power fall_power} {
+        lmap row [dict get $tables $quantity] {
+            lmap value $row {format %.4f $value}
+        }
+    }
+} -result {{{0.0020 0.0020} {0.0020 0.0020}} {{0.0020 0.0020} {0.0020 0.0020}}}
+
 # ------------------------------------------------------------------------------
 # Refusals
 # ------------------------------------------------------------------------------
@@ -298,6 +359,36 @@ test liberty-6.3 {pin capacitance is the input capacitor} -body {
         within [attribute $switchLiberty $name] 0.005 0.02
     }
 } -result {1 1 1}
+
+# Each stage of the switch cell has one switch open in either state, so
+# both states leak 2 V^2 / roff, 6.48 pW, from VPWR.
+test liberty-6.5 {leakage is 2 V^2 / roff in nW, in every state and the mean} -body {
+    set values [regexp -all -inline {value : ([-+0-9.eE]+);} $switchLiberty]
+    concat [lmap {match value} $values {within $value 0.00648 0.01}] \
+        [within [attribute $switchLiberty cell_leakage_power] 0.00648 0.01]
+} -result {1 1 1}
+
+# The closed switch charges the load through its 1 kohm alone, so the 20 to
+# 80% time is R C ln 4 (13.86 ps at 10 fF); the 0.5 fF column is left out,
+# because 0.69 ps is far below the time step.
+test liberty-6.6 {output slews at 10 fF are R C ln 4} -body {
+    set expected [expr {1e3 * 10e-15 * log(4) * 1e9}]
+    lmap table {rise_transition fall_transition} {
+        lmap {least most} [tableValues $switchLiberty $table] {within $most $expected 0.02}
+    }
+} -result {{1 1} {1 1}}
+
+# The pull-up closes when A has fallen to 0.75 V, 0.15 V past the input's
+# 50% point, then charges the load for R C ln 2 to its own 50%.
+test liberty-6.7 {rise delays are the ramp to the switch point plus R C ln 2} -body {
+    set result {}
+    set values [tableValues $switchLiberty cell_rise]
+    foreach slew {0.01 0.01 0.1 0.1} load {0.5e-15 10e-15 0.5e-15 10e-15} value $values {
+        set expected [expr {0.15 / 1.8 * $slew / 0.6 + 1e3 * $load * log(2) * 1e9}]
+        lappend result [within $value $expected 0.02]
+    }
+    set result
+} -result {1 1 1 1}
 
 test liberty-6.4 {output delay of a switch into its loads grows with the load} -body {
     lassign [tableValues $switchLiberty cell_rise] least most

@@ -338,8 +338,8 @@ test netlist-5.7 {a Liberty without the cell} -body {
 test netlist-5.8 {a cell with no committed Liberty stops, naming the target} -body {
     zonal::netlist::committed [scratch] zo_new_1
 } -returnCodes error -result "zo_new_1 has no committed Liberty\
-    views/lib/tt/zo_new_1.lib: run make models extract liberty, then make\
-    update-views"
+    views/lib/tt/zo_new_1.lib: its drawn views are built, so run make liberty\
+    benches, then make update-views"
 
 test netlist-5.9 {the shipped cells have their committed Liberty} -body {
     lmap cell {zo_inv_1 zo_majn_1} {zonal::netlist::committed . $cell}

@@ -104,13 +104,33 @@ test spice-2.3 {an unknown subcircuit stops the run} -body {
     zonal::spice::run [file join [scratch] unknown] $deck
 } -returnCodes error -match glob -result "ngspice failed in *: Error: unknown subckt: *nfet_01v8_lvt*"
 
+test spice-2.4 {a measure window past the transient's stop is refused} -body {
+    zonal::spice::run [file join [scratch] past] [inverterDeck "tran 5p 2n 0 5p
+meas tran level avg v(y) from=1n to=3n
+[zonal::spice::report level]"]
+} -returnCodes error -result "measure level reads to=3n, past the transient's stop at 2n"
+
+test spice-2.6 {SPICE numbers with and without scale} -body {
+    lmap text {3n 2.5e-9 10f 1meg 4.7kohm 7} {format %.6g [zonal::spice::value $text]}
+} -result {3e-09 2.5e-09 1e-14 1e+06 4700 7}
+
+test spice-2.7 {a word is no SPICE number} -body {
+    zonal::spice::value end
+} -returnCodes error -result {"end" is not a number}
+
+test spice-2.5 {a window that ends at the stop runs} -body {
+    set output [zonal::spice::run [file join [scratch] atstop] [inverterDeck "tran 5p 2n 0 5p
+meas tran level avg v(y) from=1n to=2n
+[zonal::spice::report level]"]]
+    dict size [zonal::spice::parse $output level]
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Off nfet
 # ------------------------------------------------------------------------------
 
-# Leakage power is the supply voltage times the drain current of an off
-# 0.42/0.15 um nfet, here in the model subset through the session and in the
-# whole library through a plain deck; the two must give the same digits.
+# The drain current of an off 0.42/0.15 um nfet, in the model subset through
+# the session and in the whole library through a plain deck.
 proc offCurrent {models temp} {
     set deck [zonal::spice::header "off nfet" $models $temp]
     append deck "
@@ -119,25 +139,20 @@ xn d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .control
 op
 let ioff = -i(vd)
-let power = v(d) * ioff
-[zonal::spice::report {ioff power}]
+[zonal::spice::report ioff]
 .endc
 .end
 "
-    set output [zonal::spice::run [file join [scratch] off_$temp] $deck]
-    return [zonal::spice::parse $output {ioff power}]
+    set output [zonal::spice::run [file join [scratch] off_[file rootname [file tail $models]]_$temp] $deck]
+    return [dict get [zonal::spice::parse $output ioff] ioff]
 }
 
-test spice-3.1 {off-nfet leakage power is V times I, in the subset and the kit} -body {
+test spice-3.1 {the off current is the same in the subset and the whole library} -body {
     set ours [offCurrent [file normalize $subset] 25]
     set whole [file join [scratch] whole_tt.spice]
     writeFile $whole ".lib $combined tt\n"
-    set theirs [offCurrent $whole 25]
-    set hand [expr {1.8 * [dict get $theirs ioff]}]
-    list [expr {$ours eq $theirs}] \
-        [expr {abs([dict get $ours power] / $hand - 1) < 1e-5}] \
-        [format %.3g [expr {[dict get $ours ioff] * 1e12}]]
-} -result {1 1 0.0404}
+    list [expr {$ours eq [offCurrent $whole 25]}] [format %.3g [expr {$ours * 1e12}]]
+} -result {1 0.0404}
 
 # The plan's 0.045 pA is the off current at ngspice's default 27 C; at the
 # tt corner's own 25 C the same device reads 0.0404 pA.
@@ -154,7 +169,7 @@ test spice-3.3 {signoff sim and the session agree at 25 C within 1%} -body {
     if {![regexp {ioff_pa=([0-9.eE+-]+)} $output -> ioff]} {
         error "no ioff_pa in: $output"
     }
-    set ours [dict get [offCurrent [file normalize $subset] 25] ioff]
+    set ours [offCurrent [file normalize $subset] 25]
     expr {abs($ioff / ($ours * 1e12) - 1) < 0.01}
 } -result 1
 

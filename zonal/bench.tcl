@@ -368,16 +368,10 @@ proc zonal::bench::wiring {text cell node} {
 
 # SPICE number with an optional scale suffix.
 proc zonal::bench::Value {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?}
-    if {![regexp -nocase $pattern $text -> number suffix]} {
+    if {[catch {zonal::spice::value $text} value]} {
         error "capacitance \"$text\" is not a number"
     }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {$number * $scale}]
+    return $value
 }
 
 proc zonal::bench::Number {value} {
@@ -420,7 +414,16 @@ proc zonal::bench::Fo4 {cells options} {
     }
     lappend lines {*}[Ruler "Reference into four copies"] {*}[Align $netlist]
 
-    set bounds [list [list ref ref_y]]
+    # The output bound is read from a second copy in the cells' own window,
+    # because the same circuit measured in another window differed by time
+    # step alone, and a stage equal to the reference came out 2e-5 over it.
+    set netlist [list "xbound ramp bound_y 0 0 vdd vdd $reference"]
+    for {set k 1} {$k <= $fanout} {incr k} {
+        lappend netlist "xbound_l$k bound_y bound_l$k 0 0 vload vload $reference"
+    }
+    lappend lines {*}[Ruler "Reference in the cells' window"] {*}[Align $netlist]
+
+    set bounds [list [list ref bound_y]]
     set measures {}
     set names {}
     foreach topology $cells {

@@ -121,8 +121,8 @@ proc zonal::netlist::verilog {topology specify} {
 proc zonal::netlist::committed {root cell} {
     set name views/lib/tt/$cell.lib
     if {![file exists [file join $root $name]]} {
-        error "$cell has no committed Liberty $name: run make models extract\
-               liberty, then make update-views"
+        error "$cell has no committed Liberty $name: its drawn views are\
+               built, so run make liberty benches, then make update-views"
     }
     return $name
 }

@@ -18,7 +18,7 @@ namespace eval zonal::spice {
 # ------------------------------------------------------------------------------
 
 # The first lines of every deck.  No rshunt is ever set: 1e12 ohm on each
-# node would add picoamperes to leakage figures of a few femtoamperes.
+# node would add 1.8 pA at 1.8 V, against cell leakage of 0.1 to 10 pA.
 proc zonal::spice::header {title models temperature} {
     variable options
     return [join [list \
@@ -59,6 +59,7 @@ proc zonal::spice::report {names} {
 # thread, runs it in batch and returns what it printed.  ngspice exits 0
 # after most errors in a control section, so its error lines are read too.
 proc zonal::spice::run {folder deck} {
+    Windows $deck
     file mkdir $folder
     Write [file join $folder .spiceinit] "set num_threads=1\n"
     Write [file join $folder deck.sp] $deck
@@ -80,6 +81,46 @@ proc zonal::spice::run {folder deck} {
         error "ngspice failed in $folder: $trouble"
     }
     return $output
+}
+
+# A SPICE number with an optional scale suffix, as a plain number.
+proc zonal::spice::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$}
+    if {![regexp -nocase $pattern $text -> number suffix]} {
+        error "\"$text\" is not a number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$number * $scale}]
+}
+
+# A measure whose window reaches past the stop of its transient reads the
+# last point without an error (avg, integ, find at), so such a deck is
+# refused.  Times given through control variables cannot be read here.
+proc zonal::spice::Windows {deck} {
+    variable number
+    set stop ""
+    foreach line [split $deck \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq "tran" && [llength $words] >= 3} {
+            set stop [lindex $words 2]
+            if {[catch {value $stop} seconds]} {
+                set stop ""
+            }
+            continue
+        }
+        if {[lrange $words 0 1] ne {meas tran} || $stop eq ""} continue
+        foreach word $words {
+            if {[regexp {^(?:from|to|at)=(.+)$} $word -> time]
+                    && ![catch {value $time} time] && $time > $seconds * (1 + 1e-9)} {
+                error "measure [lindex $words 2] reads $word, past the transient's\
+                       stop at $stop"
+            }
+        }
+    }
 }
 
 # The first line that says a run went wrong, or FALLBACK.

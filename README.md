@@ -11,7 +11,7 @@ Two commands do all set-up and work on a fresh machine:
 | `make` | The main job: writes the sizing decisions into `build/sizing/`, draws every cell's views under `build/views/`, writes the model subsets under `build/models/`, extracts every cell into `build/extracted/`, characterises it into `build/views/lib/CORNER/` and writes the fo4 bench `build/benches/fo4.sp` |
 | `make test` | Runs the main job if needed, the unit tests (`tclsh tests/all.tcl`, closing with `N passed, N failed`), then `signoff run signoff/zonal.toml` |
 
-`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. Its Verilog repeats path delays from the committed typical Liberty (`views/lib/tt/`), so a new cell stops `make views` until `make models extract liberty` and `make update-views` have committed its first Liberty. `make update-views` copies the built decisions, views, Liberty and fo4 bench over the committed ones, whole folders at a time, then writes the Verilog again from the Liberty just copied and copies it too. It is run before a commit.
+`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. Its Verilog repeats path delays from the committed typical Liberty (`views/lib/tt/`), so a new cell stops `make views` after its drawn views are built, until `make liberty benches` and `make update-views` have committed its first Liberty. `make liberty` writes the model subsets and extracts every cell first. `make update-views` copies the built decisions, views, Liberty and fo4 bench over the committed ones, whole folders at a time, then writes the Verilog again from the Liberty just copied and copies it too. It is run before a commit.
 
 The corners are in `config/corners.tcl` (tt at 1.8 V and 25 C, ss at 1.6 V and 100 C, as the kit's own Liberty files) and the table indices in `config/characterise.tcl`. Every ngspice run loads the model subset of its corner (the kit's parameter files, models_global and only the nfet_01v8 and pfet_01v8_hvt subcircuits), sets `gmin=1e-16 abstol=1e-15` and runs one thread.
 
