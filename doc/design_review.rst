@@ -677,3 +677,85 @@ was run on those Liberty files with the configuration's ``"rc"``. It failed 9
 of 64 items, every one a rise delay or slew of the Liberty that was faster
 than signoff's run of the rc netlist, by up to 16.0% (zo_majn_1, C to Y rise
 slew at tt into 181 fF). The same check passes on the committed Liberty.
+
+
+7. Review of the characterisation
+=================================
+
+After the characteriser, the benches and the Verilog path delays were built,
+a fresh reviewer read the change against the plan, ran it on a clean clone
+and planted small bugs in scratch copies. Its eight findings and their
+fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 29 29
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A new cell could not be brought in: ``make views`` stopped at the
+       first Verilog before the .mag files were copied, extraction then
+       found no layout, and ``make update-views`` removed every committed
+       view before it found its sources missing.
+     - high
+     - ``make views`` writes every drawn view first and the Verilog last,
+       and ``make update-views`` checks every source before it removes
+       anything.
+     - tests/flow.test, which brings zo_inv_1 in as a new cell in a scratch
+       copy.
+   * - K2
+     - With ``bench-drive-3`` a listed miss, a doubled output load in the
+       fo4 bench failed no other test.
+     - medium
+     - ``bench-drive-6`` holds the reference-strength buffer where D1 found
+       it (rise at most 1, fall above 1 and under 1.01).
+     - The doubled load planted in a scratch copy fails ``bench-drive-6``
+       and ``bench-drive-7``.
+   * - K3
+     - The reference failed its own rule: zo_inv_1 rose 1.00002 times its
+       bound, because the bound was read in the reference's own window.
+     - medium
+     - The output bound is read from a second reference copy driven by the
+       cells' own ramp.
+     - ``bench-drive-7`` (zo_inv_1 against itself gives exactly 1), and
+       the fo4 bench under signoff.
+   * - K4
+     - Leakage sign and unit, the capacitance pick and the energy at a
+       drive above 1 had no test that a planted bug failed.
+     - medium
+     - Known answers of the switch cell (leakage 2 V^2 / roff, slews
+       R C ln 4, rise delays) and made-up measures for the capacitance pick
+       in both orders and for a drive-4 energy.
+     - ``liberty-3.4``, ``liberty-3.5``, ``liberty-6.5`` to ``liberty-6.7``,
+       each failed by its planted bug in a scratch copy.
+   * - K5
+     - ``make views`` removed the built Liberty, so ``make views`` then
+       ``make update-views`` removed the committed Liberty and Verilog.
+     - medium
+     - ``make views`` removes only the drawn views.
+     - ``flow-1.6``.
+   * - K6
+     - ``make -j2 models extract liberty`` characterised before extraction.
+     - medium
+     - ``liberty`` depends on ``models`` and ``extract``, and ``benches`` on
+       ``extract``.
+     - ``flow-1.4`` (``make -j2 liberty benches`` on a build without models
+       or netlists).
+   * - K7
+     - Three statements were not borne out by the runs: the minimum inner
+       stage's output fall, the off-nfet "hand calculation", which was an
+       identity of one run, and a comment on femtoampere leakage.
+     - low
+     - Reworded. The leakage hand calculation is the switch cell's.
+     - This record, rows R2 and R9.
+   * - K8
+     - A measure whose window ends past its transient's stop returns the
+       last point without an error.
+     - low
+     - ``zonal::spice::run`` refuses a deck whose measure times, where they
+       are numbers, lie past the stop of their transient.
+     - ``spice-2.4`` and ``spice-2.5``.
