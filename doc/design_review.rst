@@ -759,3 +759,135 @@ fixes are listed in the following table.
      - ``zonal::spice::run`` refuses a deck whose measure times, where they
        are numbers, lie past the stop of their transient.
      - ``spice-2.4`` and ``spice-2.5``.
+
+
+8. Review of generator revision 3
+=================================
+
+Before revision 3 of the generator was built, section 6 of the plan and the
+issue that builds it were given to a fresh reviewer. It worked the study's
+mirror sizes as strings, a stacked zo_majn_1, the pads of neighbouring
+columns, the widest bands and a three-high stack, with probes drawn by the
+kit's gencell in Magic batch runs and ``signoff run --only drc`` in its own
+scratch copy, and stopped at seven faults. Its probes stayed in that scratch
+space. The faults, their fixes in this build and the tests that cover them
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 7 22 19
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Staggered pads cannot be drawn, and there is room for one row of
+       poly contacts only; signoff does not check licon.9
+     - psdm is drawn full width from 1.355 um, so licon.9 (0.11 um from a
+       poly contact to psdm) holds every poly contact's top at or below
+       1.245 um, and licon.14 its bottom 0.19 um above the n band. A stagger
+       with a 0.61 um n band passed signoff's drc with a poly contact inside
+       psdm, because the mr deck has no licon.9 and Magic measures to p
+       diffusion. The first generator's gate row at 1.285 um put every poly
+       contact (1.2 to 1.37 um) into psdm.
+     - high
+     - One pad row at 1.16 um (poly contacts 1.075 to 1.245 um, where the
+       kit's cells put theirs), li1 pads 0.33 um wide and 0.17 um tall. The
+       generator checks every poly contact of the written cell against the
+       psdm band and stops on a fault.
+     - tests/layout.test (``layout-licon-1`` to ``-4``: a contact 0.11 um
+       under psdm passes, one unit closer fails below and above, the first
+       generator's row fails, a garbled rectangle fails). Every drawn cell
+       runs the check.
+   * - V2
+     - No pad fits beside a neighbour of another gate at the 0.36 um
+       string pitch
+     - The A of MN1 sits between B at 0.36 um and C across Y in every path
+       of zo_majn_1's n band; its pad leaves 0.15 um to B's poly, and the
+       middle gate of a three-high stack of three gates is short by 0.12 um.
+     - high
+     - One pad per run of one gate, on its column or between its first two
+       columns. A column is pushed until its pad keeps 0.21 um of poly and
+       its li1 0.17 um from the previous pad (pad centres 0.50 um apart), and
+       the stretched node is bridged in diffusion.
+     - tests/layout.test (``layout-place-4`` and ``-6``), and signoff's drc
+       and lvs on every cell and case of doc/layout.rst, section 9.
+   * - V3
+     - The widest p band is 0.83 um, not the 0.96 um that the channel
+       suggests
+     - gencell draws each pfet's own n-well 0.31 um past its diffusion; above
+       0.83 um it leaves the row's n-well and comes within 0.34 um of the n
+       diffusion (diff/tap.9).
+     - medium
+     - The generator stops when a pfet's own n-well leaves the row's. The
+       band probe draws with gencell's well.
+     - doc/probes/bands.sh and its run in doc/probes/bands.txt, whose widths
+       are the template's maxima.
+   * - V4
+     - A finger drawn with the ``drain_proc`` hook is off-centre, and a
+       read-back of sizes alone does not catch it
+     - gencell centres the bounding box, so the gate lies 0.145 um from the
+       subcell origin; two such fingers placed by origin at 0.36 um extract
+       as one nfet of w = 0.53, l = 0.22.
+     - medium
+     - Every finger is placed by its gate rectangle read back from the
+       written subcell, and a flipped finger by the mirrored rectangle. The
+       read-back compares gates, width, length and contacts per subcell, and
+       counts the cell's finger instances.
+     - tests/readback.test (every kind at three widths and two lengths, and
+       devices of 1 to 12 fingers contacted and inside two-high strings,
+       both types); signoff's lvs on the stacked and study cases.
+   * - V5
+     - gencell's 0.29 um diffusion ends overlap neighbouring gates, and with
+       them zo_inv_1 needs 1.85 um
+     - At 0.43 um each end reaches 0.01 um into the neighbour's gate, and
+       Magic's hierarchical extraction reports illegal overlaps; the
+       inverter's n finger at L = 1.0 um is 1.58 um long.
+     - medium
+     - ``diff_extension 0.14`` on every finger, so a bare side ends 0.14 um
+       past its gate, and end contacts with ``diff_surround 0.04
+       diff_overlap_cont 0.02``, so the diffusion ends 0.265 um past the
+       gate; each finger's diffusion is filled to its full width.
+       zo_inv_1 at its committed sizes is 1.84 um wide.
+     - signoff's drc and lvs on both cells; the width printed by ``zonal
+       draw`` and recorded in doc/layout.rst.
+   * - V6
+     - Ordering each band alone cannot pair the mirror's columns, and the
+       gate joins are not planned
+     - A listing-order walk gives gates A B C A B for the n band, and no
+       direction of the p band's path holds it; three gates whose pads
+       interleave along the row cannot be joined in met2 alone.
+     - medium
+     - Each band is walked from both odd ends, with its strings in listing
+       order or after its single devices, and tried in both directions; up
+       to 16 tied alignments of each pair are placed, and the narrowest
+       candidate whose gate joins, met1 tracks and crossings can be drawn
+       wins. Gate joins take met2 on the gate row, over the n band or over
+       the p band; three that interleave are refused, naming the gate.
+     - tests/order.test (band orders of both cells and of a mux, an XOR
+       and a buffer case, trails, alignments), tests/layout.test
+       (``layout-join-1`` to ``-4``), tests/draw.test (the sized mirror and
+       every case drawn).
+   * - V7
+     - An input pin reaches a routing track only by chance
+     - A pad's li1 can widen only where its neighbours leave room, and the
+       column's phase against the 0.46 um tracks drifts along the cell.
+     - low
+     - Partly fixed. The pin pad is widened over the nearest track that the
+       neighbouring pads allow, among all pads of the input, an input that
+       no pad brings to a track is refused with its name, and the channel
+       crossings keep clear of each pin's track (a vertical over C's pin
+       stopped OpenROAD with DRT-0073 in this build until they did). Pad
+       positions are not yet chosen for the pins.
+     - tests/access.test routes every pin of both cells, plain and mirrored.
+
+The review found no fault in the contacted pitch (0.43 um, coincident
+contacts, clean and extracted as two devices), in bare middle gates drawn
+with ``contact_size 0 diffcov 20``, in one inner net per string in the CDL,
+or in the hook's name being stored in the device properties, which Magic does
+not run when it reads a cell. It did not draw a whole zo_majn_1, run LVS on
+its probes, check pin access, wiring capacity, double height or transmission
+gates, or run a simulation.
