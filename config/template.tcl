@@ -31,26 +31,23 @@ param hvtp_top          2.72
 # Diffusion bands
 # ------------------------------------------------------------------------------
 
-# nfets stand on nband_bottom and pfets hang from pband_top.  The bottom and
-# top keep every contact strip 0.17 um of li1 away from the rails.  An nfet
-# band above 0.61 um lets Magic grow nsdm past the band's 1.015 um edge, and
-# the step that this leaves near a cell side broke nsdm spacing at 0.65 um
-# where the first diffusion lay 0.14 um from the side.  The pfet band is set
-# by li1 spacing to the gate row's pads: doc/probes/bands.sh draws zo_majn_1
-# with every finger of one band widened in 0.01 um steps and runs signoff's
-# drc, and 0.81 um pfets fail (doc/probes/bands.txt).
+# nfets stand on nband_bottom and pfets hang from pband_top.  The maxima are
+# the widest fingers that doc/probes/bands.sh draws clean in zo_majn_1 with
+# signoff's drc (doc/probes/bands.txt): 0.62 um nfets fail, and above
+# 0.83 um a pfet's own n-well from gencell leaves the row's n-well, which the
+# generator refuses.  The gate row's poly contacts keep licon.14 from the
+# n band's top and licon.9 from psdm, which starts at 1.355 um.
 param nband_bottom      0.275
 param nband_max         0.61
 param pband_top         2.445
-param pband_max         0.8
+param pband_max         0.83
 
 # ------------------------------------------------------------------------------
 # Tracks, as centre lines
 # ------------------------------------------------------------------------------
 
-param n_outer_track     0.495
-param n_inner_track     0.865
-param gate_row          1.285
+param n_track           0.495
+param gate_row          1.16
 param p_inner_track     1.705
 param p_outer_track     2.225
 

@@ -9,15 +9,15 @@ decision that the loop commits. This record holds the findings of the reviews
 of the plan, the fix for each and the test or run that covers it. The plan of
 record is revision 3.
 
-This build contains the topology reader, the layout generator, the .mag, CDL,
-LEF, GDS and Verilog views of zo_inv_1 and zo_majn_1 at their start sizes, the
-model subsets, Liberty at tt and ss from the project's own ngspice runs on the
-netlists of ``signoff extract`` with wire resistance, Verilog path delays from
-the committed Liberty, and the fo4, threshold and off-nfet benches. signoff's
-drawn checks (drc, abutment, lvs, pex, lef, original), its logic, liberty and
-arcs checks, its rebuilt check and the measured spec rows run in CI. A finding
-whose test belongs to a later part stays open under its key in
-signoff/pending.
+This build contains the topology reader, revision 3 of the layout generator
+(series strings, poly columns), the .mag, CDL, LEF, GDS and Verilog views of
+zo_inv_1 and zo_majn_1 at their start sizes, the model subsets, Liberty at tt
+and ss from the project's own ngspice runs on the netlists of ``signoff
+extract`` with wire resistance, Verilog path delays from the committed Liberty,
+and the fo4, threshold and off-nfet benches. signoff's drawn checks (drc,
+abutment, lvs, pex, lef, original), its logic, liberty and arcs checks, its
+rebuilt check and the measured spec rows run in CI. A finding whose test
+belongs to a later part stays open under its key in signoff/pending.
 
 
 1. First review
@@ -413,15 +413,12 @@ built. They are listed in the following table.
        band" for the study's sizes (nfets 3 x 0.56 and 4 x 0.52 um at
        L = 1.0 um, pfets 9 and 15 x 0.6 um).
      - high
-     - Not fixed in this build. Interleaving the fingers of a series stack
-       (B A A B ...) shares each inner node between a pair of fingers and
-       needs one gencell call per finger, which changes section 6 of the
-       plan and gets its own design review before it is built. Until then
-       the start sizes of zo_majn_1 keep single-finger stacks. The review of
-       section 4 found that two fingers already fail (G2).
-     - tests/draw.test draws the study's sizes (``draw-sized-mirror``),
-       which fails and is listed in tests/misses.txt. The item stays on the
-       pending list (``cell:zo_majn_1``).
+     - Fixed by revision 3 of the generator (section 8). A series stack of
+       f fingers is drawn as f mirrored strings with bare inner nodes, and
+       the CDL names one inner net per string.
+     - tests/draw.test draws the study's sizes (``draw-sized-mirror``), which
+       passes and has left tests/misses.txt; signoff's lvs passed on that
+       case (doc/layout.rst, section 9).
 
 
 4. Review of the layout generator
@@ -471,11 +468,11 @@ review's own. The faults are listed in the following table.
        (Ln 2.0 um, one 0.80 um pfet) its A and B falling arcs rise 2.14 and
        2.17 times the bound at tt, and 1.98 and 2.02 times at ss.
      - high
-     - Not fixed in this build. The interleaved series stack of F2 is needed
-       before the sizing loop, with its own design review. The draw test of
-       the study's sizes stays as a listed miss.
-     - tests/draw.test (``draw-sized-mirror``, listed in tests/misses.txt).
-       The item stays on the pending list (``cell:zo_majn_1``).
+     - Fixed in the generator: stacks of several fingers draw as strings
+       (F2). Whether zo_majn_1 meets the drive rule is the sizing loop's to
+       show.
+     - tests/draw.test (``draw-sized-mirror``); the drive rule itself stays
+       on the pending list (``cell:zo_majn_1``, ``zonal:spec``).
    * - G3
      - The stacking move cannot be drawn in a cell of more than one input
      - Columns pair the k-th nfet with the k-th pfet, so stacking a group in
@@ -485,9 +482,13 @@ review's own. The faults are listed in the following table.
        every stack becomes a series stack of two fingers, which fails as in
        G2. A stacked single-input inverter draws and is clean.
      - medium
-     - Not fixed in this build. Columns must pair by gate net, and doubled
-       stacks need the interleaved stack of F2.
-     - The item stays on the pending list (``loop:stacking``).
+     - Fixed in the generator: columns pair by gate net with empty slots
+       opposite unpartnered fingers, and a decision's ``-stack 2`` draws
+       each device of the group as two in series. The move itself comes
+       with the loop.
+     - tests/draw.test (``draw-case-zo_majn_1_stacked``) and signoff's drc
+       and lvs on the stacked zo_majn_1 (doc/layout.rst, section 9); the
+       move stays on the pending list (``loop:stacking``).
    * - G4
      - Moving the output contact onto a routing track cost a whole site
      - The cell was shifted until its first output contact lay on a track,
@@ -547,14 +548,22 @@ in this build are listed in the following table.
        becomes feasible, with the least sum of both cells' areas.
      - The reference trace, and zo_majn_1 meeting the drive rule at tt and
        ss under the chosen reference.
-     - Open (``loop:reference``).
+     - Open (``loop:reference``). The study's sizes under an inverter
+       balanced by hand at Ln = 2.0 um were drawn and measured on their
+       extracted netlists by doc/probes/study.sh (its run in
+       doc/probes/study.txt): rise ratio 0.965 at tt and 0.990 at ss, fall
+       ratio 0.323 and 0.273. The search comes with the loop.
    * - P1
      - The first generator cannot draw the cells that the rule needs
      - Section 6 of the plan: series strings, poly columns, inner stages
        and transmission gates.
      - The sized mirror drawing clean, a stacked zo_majn_1, and zo_inv_1 at
        most 1.84 um wide.
-     - Open (``cell:zo_majn_1``, ``loop:stacking``).
+     - Fixed in the generator (section 8): zo_inv_1 is 1.84 um and
+       zo_majn_1 6.90 um wide at their committed sizes, the stacked and the
+       study's mirrors pass drc and lvs, and the sized mirror draws and
+       passes lvs but breaks the latch-up rules at 39.56 um (W4). The cells'
+       drive stays open (``cell:zo_majn_1``, ``loop:stacking``).
    * - C1
      - The cost and the kit comparison leave out the input capacitance
      - The cost counts a zo_inv_1 before each input.
@@ -579,7 +588,10 @@ in this build are listed in the following table.
      - The majority-cell fault still ends in a failed build
      - Both cell faults build with ``make views`` alone.
      - signoff's faults check.
-     - Open (``fault:majn_inner_node_cut``).
+     - Fixed. tests/faults/majn_inner_node_cut.patch drops the met1 join of
+       the nets whose contacts lie only in the n band, which cuts n2 in
+       zo_majn_1; it builds with ``make views`` alone and signoff's lvs on
+       zo_majn_1 must fail.
    * - H2
      - Views written from the committed Liberty lag one update behind
      - ``make update-views`` copies the new Liberty, then writes the Verilog
@@ -599,7 +611,9 @@ in this build are listed in the following table.
      - A transmission-gate column cannot hold two pads
      - Two gates never share a column.
      - zo_mux2ib_1 drawing clean.
-     - Open (``cell:zo_mux2ib_1``).
+     - Two gates never share a column in the generator (``order-columns-never``
+       in tests/order.test). The transmission-gate columns wait for
+       zo_mux2ib_1 (``cell:zo_mux2ib_1``).
    * - H5
      - Sizing decisions are never rebuilt, and their hashes miss inputs
      - Only the test cell's decision is rebuilt, and every decision records
@@ -891,3 +905,77 @@ or in the hook's name being stored in the device properties, which Magic does
 not run when it reads a cell. It did not draw a whole zo_majn_1, run LVS on
 its probes, check pin access, wiring capacity, double height or transmission
 gates, or run a simulation.
+
+8.1 Found while building
+------------------------
+
+Building the generator and running signoff's drc and lvs on the cells and
+cases of doc/layout.rst, section 9, found the faults listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 20 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Two pads 0.635 um apart break npc.2
+     - Magic grows NPC 0.1 um around each poly contact and closes gaps below
+       0.26 um, so a 0.265 um gap stays open against the 0.27 um rule;
+       KLayout's npc.2 failed once in the study's mirror.
+     - medium
+     - Pads 0.63 to 0.64 um apart are pushed to 0.64 um.
+     - tests/layout.test (``layout-npc-1`` and ``-2``), and drc on the
+       study's mirror.
+   * - W2
+     - Neighbours of two widths sharing a contact break poly.7 or poly.4
+     - In the sized mirror (nab 0.56 um beside nc 0.52 um) the wider
+       finger's bare end stood 0.14 um past its gate (poly.7), and once it
+       held the contact, its contact stood 0.015 um from the narrower
+       finger's poly (poly.4).
+     - medium
+     - The wider finger holds the shared contact, and the pair stands far
+       enough apart that the narrower poly keeps 0.075 um from it (0.49 um
+       at L = 0.15 um).
+     - tests/layout.test (``layout-kinds-3`` in both orders,
+       ``layout-place-7``), and drc on the sized mirror.
+   * - W3
+     - The n band holds one met1 level under the gate row
+     - The VGND rail's met1 ends at 0.24 um, so the lowest track is
+       0.38 to 0.61 um, and a second one would reach the gate row's via
+       stacks (from 1.03 um) or lift an mcon's li1 within 0.17 um of the
+       pads. With two or more C fingers the contacts of n2 and Y alternate
+       along the band, and both need the one track.
+     - high
+     - The n track carries nets whose contacts lie only in the n band and is
+       0.14 um tall between its mcons. A net in both bands uses it where it
+       is free and crosses in one vertical; elsewhere it rises from each n
+       contact through a landing at 0.775 um, between the track and the via
+       stacks, which may step sideways to a vertical that clears them. Not
+       every order fits: the crowded case of doc/layout.rst, section 10, is
+       refused.
+     - The sized mirror's lvs, the devices of tests/readback.test inside
+       strings of up to 12 fingers, and ``draw-case-zo_majn_1_crowded`` in
+       tests/draw.test, a listed miss.
+   * - W4
+     - The sized mirror breaks the latch-up rules
+     - At 39.56 um its n and p diffusion lie more than 15 um from the taps
+       that signoff's drc places beside the cell (LU.2, LU.3).
+     - medium
+     - Not fixed. The plan gives no cell a tap of its own, so sizes this wide
+       cannot be a library cell; the loop must keep cells within the tap
+       spacing. The case still draws and passes lvs.
+     - The drc run recorded in doc/layout.rst, section 9.
+   * - W5
+     - A string of fingers of two widths cannot be drawn
+     - The wider finger's diffusion beside a bare inner node ends 0.14 um
+       past its gate (poly.7).
+     - low
+     - Refused with the net named.
+     - tests/order.test (``order-strings-widths``), tests/draw.test
+       (``draw-refuse-widths``).

@@ -1,5 +1,5 @@
 # ==============================================================================
-# draw.test  Decisions that the layout generator refuses
+# draw.test  Cells the layout generator draws and refuses
 # ==============================================================================
 
 package require tcltest
@@ -33,8 +33,23 @@ test draw-sized-mirror "the feasibility study's sized mirror is drawn" -body {
     list $status [llength [glob -nocomplain -directory [file join $folder sized] zo_majn_1.mag]]
 } -result {0 1}
 
+# Decisions under tests/cases/draw that signoff's drc and lvs were run on
+# (doc/layout.rst) draw here too, each at its width
+foreach {name cell width} {
+    zo_inv_1_balanced   zo_inv_1  3.22
+    zo_majn_1_study     zo_majn_1 9.20
+    zo_majn_1_stacked   zo_majn_1 9.66
+    zo_majn_1_crowded   zo_majn_1 *.*
+} {
+    test draw-case-$name "$name is drawn $width um wide" -body {
+        set output [exec $zonal draw $cell [file join $root tests cases draw $name.tcl] \
+            [file join $folder $name] 2>@1]
+        regexp -inline {[0-9.]+ um wide} $output
+    } -match glob -result [list "$width um wide"]
+}
+
 # ------------------------------------------------------------------------------
-# Topologies that this generator does not draw yet
+# Topologies that this generator draws or refuses
 # ------------------------------------------------------------------------------
 
 proc refusals {} {
@@ -62,8 +77,16 @@ test draw-refuse-height "a double-height cell is refused" -body {
     dict get $refused zo_tall_case
 } -match glob -result {refused {*double height*}}
 
-test draw-refuse-columns "a column whose gates differ is refused" -body {
+test draw-skew "a NAND listed in opposite gate orders in its two bands is drawn" -body {
     dict get $refused zo_skew_case
-} -match glob -result {refused {*nfet gate A and pfet gate B differ*}}
+} -result {drawn {}}
+
+test draw-refuse-counts "a string over groups of different finger counts is refused, naming the net" -body {
+    dict get $refused zo_count_case
+} -match glob -result {refused {*series net n1 joins groups of 2 and 3 fingers*}}
+
+test draw-refuse-widths "a string over fingers of different widths is refused, naming the net" -body {
+    dict get $refused zo_width_case
+} -match glob -result {refused {*series net n1 joins fingers of 0.42 and 0.5 um*}}
 
 cleanupTests

@@ -6,20 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root zonal]
 source [file join $root zonal layout.tcl]
-
-proc device {name drain gate source {fingers 1}} {
-    return [dict create name $name type nfet drain $drain gate $gate \
-        source $source fingers $fingers]
-}
-
-proc chain {devices} {
-    set out {}
-    foreach device [zonal::layout::orient $devices] {
-        lappend out [list [dict get $device nets] [dict get $device share]]
-    }
-    return $out
-}
 
 # ------------------------------------------------------------------------------
 # Units
@@ -32,33 +20,6 @@ test layout-units-1 "0.005 um is one unit" -body {
 test layout-units-2 "a value off the 0.005 um grid is refused" -body {
     zonal::layout::u 0.4225
 } -returnCodes error -match glob -result "*off the 0.005 um grid"
-
-# ------------------------------------------------------------------------------
-# Orientation
-# ------------------------------------------------------------------------------
-
-# A greedy choice shares VGND between MN4 and MN5 and loses two contacts
-test layout-orient-1 "the mirror's pull-down shares every contact" -body {
-    chain [list [device MN4 n2 A VGND] [device MN5 n2 B VGND] [device MN2 n1 B VGND] \
-        [device MN1 Y A n1] [device MN3 Y C n2 3]]
-} -result {{{VGND n2} 0} {{n2 VGND} 1} {{VGND n1} 1} {{n1 Y} 1} {{Y n2 Y n2} 1}}
-
-test layout-orient-2 "the chain listed the other way round shares every contact" -body {
-    chain [list [device MN3 Y C n2 3] [device MN1 Y A n1] [device MN2 n1 B VGND] \
-        [device MN5 n2 B VGND] [device MN4 n2 A VGND]]
-} -result {{{n2 Y n2 Y} 0} {{Y n1} 1} {{n1 VGND} 1} {{VGND n2} 1} {{n2 VGND} 1}}
-
-test layout-orient-3 "an even finger count keeps one net on both ends" -body {
-    chain [list [device M1 Y A VGND 2] [device M2 Y B VGND]]
-} -result {{{Y VGND Y} 0} {{Y VGND} 1}}
-
-test layout-orient-4 "devices with no common net share nothing" -body {
-    chain [list [device M1 Y A n1] [device M2 n2 B VGND]]
-} -result {{{Y n1} 0} {{n2 VGND} 0}}
-
-test layout-orient-5 "an empty band gives no devices" -body {
-    zonal::layout::orient {}
-} -result {}
 
 # ------------------------------------------------------------------------------
 # Track intervals
@@ -75,22 +36,185 @@ test layout-overlaps-2 "a bar one unit short of the spacing collides, in both or
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
-# Columns
+# Kinds and positions
 # ------------------------------------------------------------------------------
 
-test layout-columns-1 "the k-th nfet and pfet form column k" -body {
-    set p [dict create name MP type pfet drain Y gate A source VPWR fingers 3]
-    set n [dict create name MN type nfet drain Y gate A source VGND fingers 1]
-    set columns [zonal::layout::columns [list $p $n]]
-    list [llength $columns] [dict get [lindex $columns 0] gate] \
-        [dict get [lindex $columns 0] n name] [dict get [lindex $columns 0] p name]
-} -result {1 A MN MP}
+# A finger of L = 0.15 um whose diffusion ends 0.265 um past its gate when
+# contacted and 0.14 um when bare
+proc finger {name left right {inner_left 0} {inner_right 0} {length 30}} {
+    return [dict create name $name gate G left $left right $right \
+        inner_left $inner_left inner_right $inner_right length $length width 100 type nfet]
+}
 
-test layout-columns-2 "a column whose gates differ is refused" -body {
-    set p [dict create name MP type pfet drain Y gate B source VPWR fingers 1]
-    set n [dict create name MN type nfet drain Y gate A source VGND fingers 1]
-    zonal::layout::columns [list $n $p]
-} -returnCodes error -match glob -result "column 0: nfet gate A and pfet gate B differ*"
+proc outlines {columns} {
+    set out [dict create]
+    foreach column $columns {
+        foreach band {n p} {
+            if {![dict exists $column $band]} continue
+            set finger [dict get $column $band]
+            set half [expr {[dict get $finger length] / 2}]
+            set kind [dict get $finger kind]
+            set left  [expr {$half + ([string index $kind 0] eq "c" ? 53 : 28)}]
+            set right [expr {$half + ([string index $kind 1] eq "c" ? 53 : 28)}]
+            dict set out [dict get $finger name] [dict create left $left right $right]
+        }
+    }
+    return $out
+}
+
+proc column {gate args} {
+    set out [dict create gate $gate]
+    foreach {band finger} $args {
+        dict set finger gate $gate
+        dict set out $band $finger
+    }
+    return $out
+}
+
+proc xs {columns} {
+    lmap column $columns { dict get $column x }
+}
+
+proc placed {columns} {
+    set columns [zonal::layout::kinds $columns]
+    lindex [zonal::layout::place $columns [outlines $columns]] 0
+}
+
+test layout-kinds-1 "a shared node is contacted by the left finger only" -body {
+    set columns [zonal::layout::kinds [list \
+        [column A n [finger M1 Y VGND]] [column A n [finger M2 VGND Y]]]]
+    lmap column $columns { dict get $column n kind }
+} -result {cc bc}
+
+test layout-kinds-2 "nodes inside a string are bare on both sides" -body {
+    set columns [zonal::layout::kinds [list \
+        [column A n [finger M1 Y n1 0 1]] [column B n [finger M2 n1 n2 1 1]] \
+        [column C n [finger M3 n2 VGND 1 0]]]]
+    lmap column $columns { dict get $column n kind }
+} -result {cb bb bc}
+
+test layout-kinds-3 "of two neighbours of different widths the wider holds the contact, in either order" -body {
+    set narrow [finger M1 Y VGND]
+    set wide [dict replace [finger M2 VGND Y] width 120]
+    list [lmap column [zonal::layout::kinds [list [column A n $narrow] [column A n $wide]]] {
+            dict get $column n kind }] \
+         [lmap column [zonal::layout::kinds [list [column A n $wide] [column A n $narrow]]] {
+            dict get $column n kind }]
+} -result {{cb cc} {cc bc}}
+
+test layout-place-1 "neighbours sharing a contact stand 0.43 um apart" -body {
+    set x [xs [placed [list [column A n [finger M1 Y VGND]] [column A n [finger M2 VGND Y]]]]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -result 86
+
+test layout-place-2 "neighbours inside a string stand 0.36 um apart" -body {
+    set x [xs [placed [list [column A n [finger M1 Y n1 0 1]] [column A n [finger M2 n1 VGND 1 0]]]]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -result 72
+
+test layout-place-3 "neighbours of no common net keep 0.27 um of diffusion between them" -body {
+    set x [xs [placed [list [column A n [finger M1 Y n1]] [column A n [finger M2 n2 VGND]]]]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -result 190
+
+test layout-place-4 "two single-column gates of different nets keep their li1 pads 0.17 um apart" -body {
+    set x [xs [placed [list [column A n [finger M1 Y VGND]] [column B n [finger M2 VGND Y]]]]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -result 100
+
+test layout-place-7 "a wider neighbour's contact keeps 0.075 um from the narrower one's poly" -body {
+    set narrow [finger M1 Y VGND]
+    set wide [dict replace [finger M2 VGND Y] width 120]
+    set x [xs [placed [list [column A n $wide] [column A n $narrow]]]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -result 98
+
+test layout-place-5 "the first finger keeps half the diffusion spacing from the cell side" -body {
+    lindex [xs [placed [list [column A n [finger M1 Y VGND]]]]] 0
+} -result 95
+
+test layout-place-6 "neighbours pushed apart get a diffusion bridge" -body {
+    set columns [zonal::layout::kinds [list [column A n [finger M1 Y VGND] p [finger P1 Y VPWR]] \
+        [column B n [finger M2 VGND Y]] [column C p [finger P2 VPWR Y]]]]
+    lassign [zonal::layout::place $columns [outlines $columns]] placed bridges
+    lmap bridge $bridges { dict get $bridge band }
+} -result {p}
+
+# Magic's NPC closing fills a gap below 0.26 um between the gate contacts'
+# NPC, and the rule asks 0.27 um, so pads from 0.63 um to 0.64 um apart
+# (0.26 um gaps counted in, since whether Magic closes one exactly that wide
+# was not measured) are pushed to 0.64 um.
+proc pads {pitch} {
+    set first [finger M1 a b]
+    set second [finger M2 c d]
+    set columns [zonal::layout::kinds [list [column A n $first] [column B n $second]]]
+    set outlines [dict create M1 {left 68 right 68} M2 [dict create left [expr {$pitch - 68 - 54}] right 68]]
+    set x [xs [lindex [zonal::layout::place $columns $outlines] 0]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+}
+
+test layout-npc-1 "pads whose NPC gap Magic closes stay where they are" -body {
+    pads 125
+} -result 125
+
+test layout-npc-2 "pads one unit past the closed gap are pushed to the rule" -body {
+    list [pads 126] [pads 127] [pads 128] [pads 129]
+} -result {128 128 128 129}
+
+# ------------------------------------------------------------------------------
+# licon.9
+# ------------------------------------------------------------------------------
+
+set implants [dict create psdm_bottom 271 psdm_top 582]
+
+test layout-licon-1 "a poly contact 0.11 um under psdm passes" -body {
+    zonal::layout::licon_faults {{0 215 34 249}} $implants
+} -result {}
+
+test layout-licon-2 "a poly contact one unit closer to psdm is a fault, below or above" -body {
+    list [llength [zonal::layout::licon_faults {{0 216 34 250}} $implants]] \
+         [llength [zonal::layout::licon_faults {{0 603 34 637}} $implants]] \
+         [llength [zonal::layout::licon_faults {{0 604 34 638}} $implants]]
+} -result {1 1 0}
+
+test layout-licon-3 "the first generator's gate row breaks licon.9" -body {
+    zonal::layout::licon_faults {{100 240 134 274}} $implants
+} -result {{poly contact at (0.500, 1.200) is within 0.11 um of psdm (licon.9)}}
+
+test layout-licon-4 "a garbled rectangle fails" -body {
+    zonal::layout::licon_faults {{0 215 34}} $implants
+} -returnCodes error -result {poly contact "0 215 34" is not a rectangle}
+
+# ------------------------------------------------------------------------------
+# Gate joins
+# ------------------------------------------------------------------------------
+
+proc gates {pattern} {
+    set columns {}
+    set x 100
+    foreach gate $pattern {
+        lappend columns [dict create gate $gate x $x n [dict create length 30]]
+        incr x 200
+    }
+    zonal::layout::gate_plan $columns [zonal::layout::runs $columns]
+}
+
+test layout-join-1 "a net of one run needs no join" -body {
+    dict get [gates {A B}] joins
+} -result {}
+
+test layout-join-2 "a join over no other stack takes the gate row" -body {
+    lmap join [dict get [gates {A B A}] joins] { list [dict get $join net] [dict get $join level] }
+} -result {{A row}}
+
+test layout-join-3 "two interleaved joins take the two bands, in either order" -body {
+    list [lmap join [dict get [gates {A B A B}] joins] { dict get $join level }] \
+         [lmap join [dict get [gates {B A B A}] joins] { dict get $join level }]
+} -result {{low high} {low high}}
+
+test layout-join-4 "three interleaved joins are refused, naming the net" -body {
+    gates {A B C A B C}
+} -returnCodes error -result "gate C: no met2 level is free for its join"
 
 # ------------------------------------------------------------------------------
 # Output pin

@@ -16,7 +16,7 @@ namespace eval zonal::decision {
     variable usage
     array set usage {
         decision {decision CELL -source SOURCE}
-        size     {size G -fingers F -finger_width W -length L}
+        size     {size G -fingers F -finger_width W -length L ?-stack 1|2?}
     }
 }
 
@@ -30,7 +30,8 @@ proc zonal::decision::start {topology} {
         dict set groups $group [dict create \
             fingers      [zonal::fingers::format [dict get $size fingers]] \
             finger_width [zonal::fingers::format [dict get $size finger_width]] \
-            length       [zonal::fingers::format [dict get $size length]]]
+            length       [zonal::fingers::format [dict get $size length]] \
+            stack        1]
     }
     return [dict create cell [dict get $topology name] source start \
         groups $groups]
@@ -60,7 +61,11 @@ proc zonal::decision::write {decision path topologyPath} {
         append text "size $group" \
             " -fingers [zonal::fingers::format [dict get $size fingers]]" \
             " -finger_width [zonal::fingers::format [dict get $size finger_width]]" \
-            " -length [zonal::fingers::format [dict get $size length]]" \n
+            " -length [zonal::fingers::format [dict get $size length]]"
+        if {[dict exists $size stack] && [dict get $size stack] != 1} {
+            append text " -stack [dict get $size stack]"
+        }
+        append text \n
     }
 
     set channel [open $path w]
@@ -142,6 +147,7 @@ proc zonal::decision::Size {store line args} {
         -fingers      required
         -finger_width required
         -length       required
+        -stack        optional
     } $usage(size)]
 
     zonal::config::name "group" $group
@@ -159,9 +165,17 @@ proc zonal::decision::Size {store line args} {
         }
     }
 
+    set stack 1
+    if {[dict exists $options -stack]} {
+        set stack [dict get $options -stack]
+        if {$stack ni {1 2}} {
+            error "group $group: stack $stack is not 1 or 2"
+        }
+    }
+
     dict set state(groups) $group [dict create fingers $fingers \
         finger_width [dict get $options -finger_width] \
-        length [dict get $options -length]]
+        length [dict get $options -length] stack $stack]
     set state(line,$group) $line
 }
 
@@ -199,6 +213,11 @@ proc zonal::decision::check {decision topology template} {
         set fingers [dict get $size fingers]
         set width [dict get $size finger_width]
         set length [dict get $size length]
+
+        if {[dict exists $size stack] && [dict get $size stack] != 1
+                && ![dict get $start stackable]} {
+            error "$where: group $group is stacked, and the topology does not mark it -stackable"
+        }
 
         set fault [zonal::topology::sizeFault [dict get $start type] \
             $fingers $width $length $limits]

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 package provide zonal::layout 0.1
+package require zonal::strings 0.1
 
 namespace eval zonal::layout {
     variable grid 0.005            ;# um per Magic internal unit (magscale 1 2)
@@ -10,23 +11,40 @@ namespace eval zonal::layout {
     # sky130 rules used for placement, in internal units
     variable diff_space     54     ;# diffusion spacing 0.27
     variable poly_space     42     ;# poly spacing 0.21
+    variable poly_diff      15     ;# poly to diffusion 0.075
     variable li_space       34     ;# li1 spacing 0.17
     variable m1_space       28     ;# met1 spacing 0.14
     variable cut            34     ;# licon and mcon 0.17
     variable bar_over       12     ;# poly past a gate contact 0.06
-    variable pad_half       33     ;# gate pad, poly and li1, 0.33 tall
+    variable pad_half       33     ;# gate pad, poly, 0.33 tall
+    variable pad_li_x       33     ;# gate pad, li1, 0.33 wide and 0.17 tall
+    variable pad_space      100    ;# gate pads of two nets, 0.50 for li1
     variable m1_half        23     ;# met1 over mcon, 0.23 tall
     variable m1_end         29     ;# met1 past the centre of an end mcon
-    variable edge_diff      28     ;# diffusion to the cell side 0.14
+    variable m1_thin        28     ;# n track between its mcons, 0.14 tall
+    variable edge_diff      27     ;# diffusion to the cell side, half of 0.27
+    variable edge_poly      21     ;# poly to the cell side, half of 0.21
+    variable contact_gap    28     ;# gate to a shared contact's centre 0.14
+    variable pad_half_x     27     ;# gate pad, poly, 0.27 wide
+    variable npc_closed     126    ;# least pad pitch not known to close NPC, 0.63
+    variable npc_space      128    ;# pad pitch that keeps npc.2, 0.64
     variable edge_li        17     ;# li1 to the cell side 0.085
     variable edge_m1        14     ;# met1 to the cell side 0.07
     variable via_cut        26     ;# half of Magic's via1, 0.26 with its overlap
     variable via_half       32     ;# met1 and met2 0.03 past the via1
     variable m2_space       28     ;# met2 spacing 0.14
+    variable licon_psdm     22     ;# poly licon to psdm, licon.9, 0.11
+
+    # alignments of the two bands tried per pair of directions
+    variable alignment_limit 16
+}
+
+foreach step {devices order place gates wire pins} {
+    source [file join [file dirname [info script]] layout $step.tcl]
 }
 
 # ------------------------------------------------------------------------------
-# Units
+# Units and shapes
 # ------------------------------------------------------------------------------
 
 proc zonal::layout::u {um} {
@@ -44,7 +62,7 @@ proc zonal::layout::template_units {template} {
     foreach key {site_width height track_offset rail_width rail_li_width
                  nwell_bottom nwell_top nsdm_bottom nsdm_top psdm_bottom
                  psdm_top hvtp_bottom hvtp_top nband_bottom nband_max
-                 pband_top pband_max n_outer_track n_inner_track gate_row
+                 pband_top pband_max n_track gate_row
                  p_inner_track p_outer_track} {
         if {![dict exists $template $key]} {
             error "template has no $key"
@@ -54,59 +72,13 @@ proc zonal::layout::template_units {template} {
     return $out
 }
 
-# ------------------------------------------------------------------------------
-# Device list
-# ------------------------------------------------------------------------------
-
-proc zonal::layout::devices {topo decision} {
-    set groups [dict get $decision groups]
-    set out {}
-    foreach device [dict get $topo devices] {
-        set group [dict get $device group]
-        if {![dict exists $groups $group]} {
-            error "device [dict get $device name]: the decision has no group $group"
-        }
-        set size [dict get $groups $group]
-        set width  [u [dict get $size finger_width]]
-        set length [u [dict get $size length]]
-
-        # gencell centres a device on its origin, so half of an odd number
-        # of internal units is rounded and the finger comes out 0.005 um wide.
-        foreach {what value} [list "finger width" $width length $length] {
-            if {$value % 2} {
-                error "group $group: $what [dict get $size [expr {$what eq "length" ? "length" : "finger_width"}]] um\
-                       is an odd multiple of 0.005 um, which gencell draws 0.005 um larger"
-            }
-        }
-        dict set device fingers [dict get $size fingers]
-        dict set device width   $width
-        dict set device length  $length
-        dict set device width_um  [dict get $size finger_width]
-        dict set device length_um [dict get $size length]
-        lappend out $device
-    }
-    return $out
-}
-
-# ------------------------------------------------------------------------------
-# Device subcells
-# ------------------------------------------------------------------------------
-
-proc zonal::layout::generator {type} {
-    switch -- $type {
-        nfet    { return sky130_fd_pr__nfet_01v8 }
-        pfet    { return sky130_fd_pr__pfet_01v8_hvt }
-        default { error "unknown device type $type" }
-    }
-}
-
+# Magic writes each file on the coarsest grid that holds it: no magscale
+# line means 0.01 um units, twice the 0.005 um units used here.
 proc zonal::layout::read_mag {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
 
-    # Magic writes each file on the coarsest grid that holds it: no magscale
-    # line means 0.01 um units, twice the 0.005 um units used here.
     set scale 2
     set layers [dict create]
     set layer ""
@@ -133,819 +105,143 @@ proc zonal::layout::bbox {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Draws one device subcell with gencell, writes it, and reads its shapes back
-proc zonal::layout::subcell {parent type width_um length_um fingers} {
-    set before [cellname list children $parent]
-    set name [generator $type]
-    box 0 0 0 0
-
-    # min_allc 0 keeps gencell from adding alternating poly contacts to short
-    # multi-finger gates; every gate is contacted in the channel instead.
-    # gate_to_diffcont 0.165 (the kit's 0.145 plus 0.02) sets neighbouring
-    # single gates 0.48 um apart, so that their gate pads keep the 0.21 um
-    # poly spacing while the two devices share one contact exactly, since
-    # Magic refuses contacts that partly overlap between subcells.
-    magic::gencell sky130::$name zonal_probe \
-        w $width_um l $length_um nf $fingers m 1 guard 0 \
-        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 min_allc 0 \
-        gate_to_diffcont 0.165
-
-    set child ""
-    foreach cell [cellname list children $parent] {
-        if {[lsearch -exact $before $cell] < 0} { set child $cell }
-    }
-    if {$child eq ""} {
-        error "gencell drew no $name w=$width_um l=$length_um nf=$fingers"
-    }
-    select cell zonal_probe
-    delete
-
-    cellname timestamp $child 1
-    writeall force $child
-    return $child
-}
-
-proc zonal::layout::shapes {child type} {
-    set layers [read_mag $child.mag]
-    if {$type eq "nfet"} {
-        set gate nmos; set diff ndiff; set contact ndiffc
-    } else {
-        set gate pmoshvt; set diff pdiff; set contact pdiffc
-    }
-    foreach layer [list $gate $diff $contact poly locali] {
-        if {![dict exists $layers $layer]} {
-            error "$child.mag has no $layer"
-        }
-    }
-
-    set gates [lsort -integer -index 0 [dict get $layers $gate]]
-    set strips {}
-    foreach rect [lsort -integer -index 0 [dict get $layers $contact]] {
-        lassign $rect x1 y1 x2 y2
-        lappend strips [expr {($x1 + $x2) / 2}]
-    }
-    # A contact strip's li1 is the contact itself, which Magic stores as one
-    # type for both layers, and the li1 caps beyond its ends.
-    set li {}
-    foreach rect [concat [dict get $layers locali] [dict get $layers $contact]] {
-        lassign $rect x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2}]
-        if {[dict exists $li $x]} {
-            lassign [dict get $li $x] low high
-            set y1 [expr {min($y1, $low)}]
-            set y2 [expr {max($y2, $high)}]
-        }
-        dict set li $x [list $y1 $y2]
-    }
-    set well {}
-    if {[dict exists $layers nwell]} {
-        set well [bbox [dict get $layers nwell]]
-    }
-    return [dict create \
-        gates  $gates \
-        strips $strips \
-        li     $li \
-        diff   [bbox [concat [dict get $layers $diff] [dict get $layers $contact]]] \
-        poly   [bbox [dict get $layers poly]] \
-        well   $well]
-}
-
-# Every drawn finger is measured and compared with the asked size, because
-# gencell raises a width below its wmin without a message.
-proc zonal::layout::read_back {device shapes} {
-    set name [dict get $device name]
-    set gates [dict get $shapes gates]
-    set fingers [dict get $device fingers]
-    if {[llength $gates] != $fingers} {
-        error "device $name: drawn with [llength $gates] fingers, asked $fingers"
-    }
-    if {[llength [dict get $shapes strips]] != $fingers + 1} {
-        error "device $name: drawn with [llength [dict get $shapes strips]] contacts, asked [expr {$fingers + 1}]"
-    }
-    foreach rect $gates {
-        lassign $rect x1 y1 x2 y2
-        set length [expr {$x2 - $x1}]
-        set width  [expr {$y2 - $y1}]
-        if {$width != [dict get $device width] || $length != [dict get $device length]} {
-            variable grid
-            error [format "device %s: finger drawn %.3f/%.3f um, asked %s/%s um" $name \
-                [expr {$width * $grid}] [expr {$length * $grid}] \
-                [dict get $device width_um] [dict get $device length_um]]
-        }
-    }
-}
-
-# ------------------------------------------------------------------------------
-# Columns and diffusion sharing
-# ------------------------------------------------------------------------------
-
-# The k-th nfet and the k-th pfet form column k and share its gate.
-proc zonal::layout::columns {devices} {
-    set bands [dict create nfet {} pfet {}]
-    foreach device $devices {
-        dict lappend bands [dict get $device type] $device
-    }
-    set nfets [dict get $bands nfet]
-    set pfets [dict get $bands pfet]
-    set count [expr {max([llength $nfets], [llength $pfets])}]
-    set out {}
-    for {set k 0} {$k < $count} {incr k} {
-        set column [dict create]
-        set gate ""
-        foreach band {n p} list [list $nfets $pfets] {
-            if {$k < [llength $list]} {
-                set device [lindex $list $k]
-                dict set column $band $device
-                if {$gate ne "" && $gate ne [dict get $device gate]} {
-                    error "column $k: nfet gate $gate and pfet gate [dict get $device gate] differ;\
-                           list the two networks in matching gate order"
-                }
-                set gate [dict get $device gate]
-            }
-        }
-        dict set column gate $gate
-        lappend out $column
-    }
-    return $out
-}
-
-# Picks which terminal lies on the left contact of each device so that the
-# most neighbours share a contact, by dynamic programming over the chain.
-proc zonal::layout::orient {list} {
-    set count [llength $list]
-    if {$count == 0} { return {} }
-
-    # score of each choice: left terminal drain (0) or source (1)
-    set scores {}
-    set choices {}
-    for {set i 0} {$i < $count} {incr i} {
-        set device [lindex $list $i]
-        set row {}
-        set from {}
-        foreach side {0 1} {
-            set left [expr {$side ? [dict get $device source] : [dict get $device drain]}]
-            if {$i == 0} {
-                lappend row 0
-                lappend from -1
-                continue
-            }
-            set best -1
-            set best_side 0
-            foreach before {0 1} {
-                set right [right_net [lindex $list [expr {$i - 1}]] $before]
-                set score [expr {[lindex $scores end $before] + ($right eq $left)}]
-                if {$score > $best} { set best $score; set best_side $before }
-            }
-            lappend row $best
-            lappend from $best_side
-        }
-        lappend scores $row
-        lappend choices $from
-    }
-
-    # walk back from the better end
-    set side [expr {[lindex $scores end 1] > [lindex $scores end 0] ? 1 : 0}]
-    set sides [list $side]
-    for {set i [expr {$count - 1}]} {$i > 0} {incr i -1} {
-        set side [lindex $choices $i $side]
-        set sides [linsert $sides 0 $side]
-    }
-
-    set out {}
-    set previous ""
-    foreach device $list side $sides {
-        set drain  [dict get $device drain]
-        set source [dict get $device source]
-        set left  [expr {$side ? $source : $drain}]
-        set other [expr {$side ? $drain : $source}]
-        set nets {}
-        for {set j 0} {$j <= [dict get $device fingers]} {incr j} {
-            lappend nets [expr {$j % 2 ? $other : $left}]
-        }
-        dict set device nets $nets
-        dict set device share [expr {$previous ne "" && $left eq $previous}]
-        set previous [lindex $nets end]
-        lappend out $device
-    }
-    return $out
-}
-
-proc zonal::layout::right_net {device side} {
-    set left  [expr {$side ? [dict get $device source] : [dict get $device drain]}]
-    set other [expr {$side ? [dict get $device drain] : [dict get $device source]}]
-    return [expr {[dict get $device fingers] % 2 ? $other : $left}]
-}
-
-# ------------------------------------------------------------------------------
-# Placement
-# ------------------------------------------------------------------------------
-
-proc zonal::layout::place {columns geometry} {
-    variable diff_space
-    variable poly_space
-    variable bar_over
-    variable edge_diff
-
-    set last [dict create n "" p ""]
-    set previous_poly ""
-    set placed {}
-    foreach column $columns {
-        set bands {}
-        foreach band {n p} {
-            if {[dict exists $column $band]} { lappend bands $band }
-        }
-
-        # extents relative to the column centre
-        set poly_left Inf; set poly_right -Inf
-        foreach band $bands {
-            set device [dict get $column $band]
-            set shapes [dict get $geometry [dict get $device name]]
-            foreach rect [dict get $shapes gates] {
-                set poly_left  [expr {min($poly_left,  [lindex $rect 0] - $bar_over)}]
-                set poly_right [expr {max($poly_right, [lindex $rect 2] + $bar_over)}]
-            }
-        }
-
-        # least centre from spacing, and exact centres from sharing
-        set least -Inf
-        if {$previous_poly ne ""} {
-            set least [expr {$previous_poly + $poly_space - $poly_left}]
-        }
-        # A band that cannot share its contact exactly, because the other
-        # band or a gate pad asks for more room, is spaced and bridged in li1.
-        set exact {}
-        set bound [dict create]
-        foreach band $bands {
-            set device [dict get $column $band]
-            set shapes [dict get $geometry [dict get $device name]]
-            set before [dict get $last $band]
-            if {$before eq ""} {
-                set least [expr {max($least, $edge_diff - [lindex [dict get $shapes diff] 0])}]
-                continue
-            }
-            set before_shapes [dict get $geometry [dict get $before name]]
-            set before_x [dict get $before x]
-            dict set bound $band [expr {$before_x + [lindex [dict get $before_shapes diff] 2] \
-                + $diff_space - [lindex [dict get $shapes diff] 0]}]
-            if {[dict get $device share]} {
-                dict set exact $band [expr {$before_x + [lindex [dict get $before_shapes strips] end] \
-                    - [lindex [dict get $shapes strips] 0]}]
-            }
-        }
-        set spaced $least
-        dict for {band value} $bound {
-            if {![dict exists $exact $band]} { set spaced [expr {max($spaced, $value)}] }
-        }
-
-        set x ""
-        foreach candidate [lsort -integer -unique [dict values $exact]] {
-            if {$candidate < $spaced} continue
-            set fits 1
-            dict for {band value} $exact {
-                if {$value != $candidate && $candidate < [dict get $bound $band]} { set fits 0 }
-            }
-            if {$fits} { set x $candidate; break }
-        }
-        if {$x eq ""} {
-            set x $spaced
-            foreach value [dict values $bound] { set x [expr {max($x, $value)}] }
-        }
-        dict for {band value} $exact {
-            if {$value != $x} {
-                dict set column $band share 0
-                dict set column $band bridge 1
-            }
-        }
-
-        foreach band $bands {
-            dict set column $band x $x
-            dict set last $band [dict get $column $band]
-        }
-        dict set column x $x
-        dict set column poly [list [expr {$x + $poly_left}] [expr {$x + $poly_right}]]
-        set previous_poly [expr {$x + $poly_right}]
-        lappend placed $column
-    }
-    return $placed
-}
-
-proc zonal::layout::shift {columns offset} {
-    set out {}
-    foreach column $columns {
-        dict incr column x $offset
-        lassign [dict get $column poly] left right
-        dict set column poly [list [expr {$left + $offset}] [expr {$right + $offset}]]
-        foreach band {n p} {
-            if {[dict exists $column $band]} {
-                set device [dict get $column $band]
-                dict incr device x $offset
-                dict set column $band $device
-            }
-        }
-        lappend out $column
-    }
-    return $out
-}
-
-# Contacts of both bands, with shared ones merged.  A bridged contact joins
-# the previous device's last one, and the li1 bridge between them is listed.
-proc zonal::layout::strips {columns geometry} {
-    variable cut
-    set out {}
-    set bridges {}
-    foreach band {n p} {
-        set seen [dict create]
-        set previous ""
-        foreach column $columns {
-            if {![dict exists $column $band]} continue
-            set device [dict get $column $band]
-            set shapes [dict get $geometry [dict get $device name]]
-            set y [dict get $device y]
-            set first 1
-            foreach offset [dict get $shapes strips] net [dict get $device nets] {
-                set x [expr {[dict get $device x] + $offset}]
-                lassign [dict get [dict get $shapes li] $offset] y1 y2
-                set key $x
-                foreach other [dict keys $seen] {
-                    if {abs($other - $x) < $cut} { set key $other }
-                }
-                if {$first && [dict exists $device bridge] && [dict get $device bridge]} {
-                    set joined [dict get $seen $previous]
-                    if {[dict get $joined net] ne $net} {
-                        error "bridge at $x joins [dict get $joined net] and $net"
-                    }
-                    lappend bridges [list $band $previous $x \
-                        [expr {max([dict get $joined bottom], $y + $y1)}] \
-                        [expr {min([dict get $joined top], $y + $y2)}]]
-                    set first 0
-                    set previous $key
-                    continue
-                }
-                set first 0
-                set previous $key
-                if {[dict exists $seen $key]} {
-                    if {[dict get $seen $key net] ne $net} {
-                        error "contact at $x joins [dict get $seen $key net] and $net"
-                    }
-                    continue
-                }
-                dict set seen $key [dict create band $band x $x net $net \
-                    bottom [expr {$y + $y1}] top [expr {$y + $y2}]]
-            }
-        }
-        foreach key [lsort -integer [dict keys $seen]] {
-            lappend out [dict get $seen $key]
-        }
-    }
-    return [list $out $bridges]
-}
-
-# ------------------------------------------------------------------------------
-# Routing plan
-# ------------------------------------------------------------------------------
-
-proc zonal::layout::overlaps {intervals left right space} {
-    foreach interval $intervals {
-        lassign $interval a b
-        if {$left < $b + $space && $right + $space > $a} { return 1 }
-    }
-    return 0
-}
-
-proc zonal::layout::route {strips columns outputs} {
-    variable m1_space
-    variable m1_end
-    variable m1_half
-
-    # contacts by net and band
-    set nets [dict create]
-    foreach strip $strips {
-        set net [dict get $strip net]
-        dict lappend nets $net [dict get $strip band] [dict get $strip x]
-    }
-
-    set tracks [dict create n_outer {} n_inner {} p_outer {} p_inner {}]
-    set wires {}
-    set crosses {}
-    foreach net [lsort [dict keys $nets]] {
-        if {$net in {VGND VPWR}} continue
-        set xs [dict create n {} p {}]
-        foreach {band x} [dict get $nets $net] { dict lappend xs $band $x }
-        set in_n [llength [dict get $xs n]]
-        set in_p [llength [dict get $xs p]]
-        if {$in_n + $in_p < 2} {
-            if {$net in $outputs} {
-                error "output $net has one contact"
-            }
-            continue
-        }
-        if {$in_n && $in_p} {
-            lappend crosses $net
-            foreach band {n p} {
-                set list [lsort -integer [dict get $xs $band]]
-                set left  [expr {[lindex $list 0] - $m1_end}]
-                set right [expr {[lindex $list end] + $m1_end}]
-                if {[overlaps [dict get $tracks ${band}_inner] $left $right $m1_space]} {
-                    error "net $net: the $band inner track is taken"
-                }
-                dict lappend tracks ${band}_inner [list $left $right]
-                lappend wires [dict create net $net track ${band}_inner xs $list]
-            }
-            continue
-        }
-        set band [expr {$in_n ? "n" : "p"}]
-        set list [lsort -integer [dict get $xs $band]]
-        set left  [expr {[lindex $list 0] - $m1_end}]
-        set right [expr {[lindex $list end] + $m1_end}]
-        set placed 0
-        foreach track [list ${band}_outer ${band}_inner] {
-            if {![overlaps [dict get $tracks $track] $left $right $m1_space]} {
-                dict lappend tracks $track [list $left $right]
-                lappend wires [dict create net $net track $track xs $list]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            error "net $net: no free track in the $band band"
-        }
-    }
-
-    # gate bars: neighbouring columns of one net merge
-    set bars {}
-    foreach column $columns {
-        set gate [dict get $column gate]
-        lassign [dict get $column poly] left right
-        if {[llength $bars] && [dict get [lindex $bars end] net] eq $gate} {
-            set bar [lindex $bars end]
-            dict lappend bar columns $column
-            dict set bar right $right
-            lset bars end $bar
-        } else {
-            lappend bars [dict create net $gate columns [list $column] left $left right $right]
-        }
-    }
-
-    # Nets of two or more bars are joined in met2 over the gate row, because
-    # a met1 join would cover the pads of the inputs between, and the router
-    # could not reach them.  Only the via stacks take room in met1.
-    variable via_half
-    variable m2_space
-    set channel {}
-    set joined {}
-    set joins {}
-    set count [dict create]
-    foreach bar $bars { dict incr count [dict get $bar net] }
-    foreach net [dict keys $count] {
-        if {[dict get $count $net] < 2} continue
-        set xs {}
-        foreach bar $bars {
-            if {[dict get $bar net] eq $net} {
-                lappend xs [contact_x [lindex [dict get $bar columns] 0]]
-            }
-        }
-        set xs [lsort -integer $xs]
-        set left  [expr {[lindex $xs 0] - $via_half}]
-        set right [expr {[lindex $xs end] + $via_half}]
-        if {[overlaps $joined $left $right $m2_space]} {
-            error "gate $net: the met2 join over the gate row is taken"
-        }
-        lappend joined [list $left $right]
-        foreach x $xs {
-            lappend channel [list [expr {$x - $via_half}] [expr {$x + $via_half}]]
-        }
-        lappend joins [dict create net $net xs $xs]
-    }
-
-    return [dict create wires $wires crosses $crosses bars $bars joins $joins channel $channel]
-}
-
-# Gate contacts sit over the fingers of the wider device of a column
-proc zonal::layout::contacts {column} {
-    set best {}
-    foreach band {n p} {
-        if {![dict exists $column $band]} continue
-        set device [dict get $column $band]
-        set xs {}
-        foreach rect [dict get $device gates] {
-            lassign $rect x1 y1 x2 y2
-            lappend xs [expr {[dict get $device x] + ($x1 + $x2) / 2}]
-        }
-        if {[llength $xs] > [llength $best]} { set best $xs }
-    }
-    return $best
-}
-
-proc zonal::layout::contact_x {column} {
-    return [lindex [contacts $column] 0]
-}
-
-# ------------------------------------------------------------------------------
-# Painting
-# ------------------------------------------------------------------------------
-
-proc zonal::layout::paint_box {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc zonal::layout::rails {width t} {
-    variable cut
-    set height [dict get $t height]
-    set half_m1 [expr {[dict get $t rail_width] / 2}]
-    set half_li [expr {[dict get $t rail_li_width] / 2}]
-    foreach y [list 0 $height] {
-        paint_box metal1 0 [expr {$y - $half_m1}] $width [expr {$y + $half_m1}]
-        paint_box locali 0 [expr {$y - $half_li}] $width [expr {$y + $half_li}]
-        for {set x [dict get $t track_offset]} {$x < $width} {incr x [dict get $t site_width]} {
-            paint_box mcon [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
-                [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
-        }
-    }
-}
-
-proc zonal::layout::mcon_at {x y} {
-    variable cut
-    paint_box mcon [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
-        [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
-}
-
-# Extends a contact's li1 strip so that it covers y1 to y2
-proc zonal::layout::strip_li {strip y1 y2} {
-    variable cut
-    set x [dict get $strip x]
-    set bottom [expr {min($y1, [dict get $strip bottom])}]
-    set top    [expr {max($y2, [dict get $strip top])}]
-    paint_box locali [expr {$x - $cut / 2}] $bottom [expr {$x + $cut / 2}] $top
-}
-
-proc zonal::layout::draw_wires {plan strips width t} {
-    variable cut
-    variable m1_space
-    variable m1_half
-    variable m1_end
-    variable edge_m1
-
-    set by_x [dict create]
-    foreach strip $strips {
-        dict set by_x [dict get $strip band],[dict get $strip x] $strip
-    }
-
-    # rails
-    foreach strip $strips {
-        set net [dict get $strip net]
-        if {$net eq "VGND"} {
-            if {[dict get $strip band] ne "n"} { error "VGND contact in the p band" }
-            strip_li $strip 0 [dict get $strip top]
-        } elseif {$net eq "VPWR"} {
-            if {[dict get $strip band] ne "p"} { error "VPWR contact in the n band" }
-            strip_li $strip [dict get $strip bottom] [dict get $t height]
-        }
-    }
-
-    # track bars
-    set bars [dict create]
-    foreach wire [dict get $plan wires] {
-        set track [dict get $wire track]
-        set y [dict get $t ${track}_track]
-        set band [string index $track 0]
-        set xs [dict get $wire xs]
-        foreach x $xs {
-            set strip [dict get $by_x $band,$x]
-            strip_li $strip [expr {$y - $cut / 2}] [expr {$y + $cut / 2}]
-            mcon_at $x $y
-        }
-        dict set bars [dict get $wire net],$track [list [lindex $xs 0] [lindex $xs end] $y]
-    }
-
-    # verticals of nets in both bands
-    set channel [dict get $plan channel]
-    set verticals {}
-    foreach net [dict get $plan crosses] {
-        lassign [dict get $bars $net,n_inner] n_left n_right n_y
-        lassign [dict get $bars $net,p_inner] p_left p_right p_y
-        # contact positions first, then the nearest free place in the cell
-        set candidates [lsort -integer -unique [list $n_left $n_right $p_left $p_right]]
-        set nearest {}
-        for {set x [expr {$edge_m1 + $m1_half}]} {$x <= $width - $edge_m1 - $m1_half} {incr x 2} {
-            lappend nearest [list [expr {abs($x - $n_left)}] $x]
-        }
-        foreach pair [lsort -integer -index 0 [lsort -integer -index 1 $nearest]] {
-            lappend candidates [lindex $pair 1]
-        }
-        set chosen ""
-        foreach x $candidates {
-            set left  [expr {$x - $m1_half}]
-            set right [expr {$x + $m1_half}]
-            if {![overlaps [concat $channel $verticals] $left $right $m1_space]} {
-                set chosen $x
-                break
-            }
-        }
-        if {$chosen eq ""} { error "net $net: no room for its channel crossing" }
-        lappend verticals [list [expr {$chosen - $m1_half}] [expr {$chosen + $m1_half}]]
-        dict set bars $net,n_inner [list [expr {min($n_left, $chosen)}] [expr {max($n_right, $chosen)}] $n_y]
-        dict set bars $net,p_inner [list [expr {min($p_left, $chosen)}] [expr {max($p_right, $chosen)}] $p_y]
-        paint_box metal1 [expr {$chosen - $m1_half}] [expr {$n_y - $m1_half}] \
-            [expr {$chosen + $m1_half}] [expr {$p_y + $m1_half}]
-    }
-
-    foreach key [dict keys $bars] {
-        lassign [dict get $bars $key] left right y
-        paint_box metal1 [expr {$left - $m1_end}] [expr {$y - $m1_half}] \
-            [expr {$right + $m1_end}] [expr {$y + $m1_half}]
-    }
-    return $verticals
-}
-
-proc zonal::layout::draw_gates {plan t} {
-    variable cut
-    variable pad_half
-    variable m1_half
-    variable m1_end
-
-    set row [dict get $t gate_row]
-    set pads {}
-    foreach bar [dict get $plan bars] {
-        set xs {}
-        foreach column [dict get $bar columns] {
-            # fingers up or down to the gate row
-            foreach band {n p} {
-                if {![dict exists $column $band]} continue
-                set device [dict get $column $band]
-                foreach rect [dict get $device gates] {
-                    lassign $rect x1 y1 x2 y2
-                    set left  [expr {[dict get $device x] + $x1}]
-                    set right [expr {[dict get $device x] + $x2}]
-                    if {$band eq "n"} {
-                        paint_box poly $left [expr {[dict get $device y] + $y2}] $right $row
-                    } else {
-                        paint_box poly $left $row $right [expr {[dict get $device y] + $y1}]
-                    }
-                }
-            }
-            lappend xs {*}[contacts $column]
-        }
-        paint_box poly [dict get $bar left] [expr {$row - $pad_half}] \
-            [dict get $bar right] [expr {$row + $pad_half}]
-        foreach x $xs {
-            paint_box polycont [expr {$x - $cut / 2}] [expr {$row - $cut / 2}] \
-                [expr {$x + $cut / 2}] [expr {$row + $cut / 2}]
-        }
-        set left  [expr {[lindex $xs 0] - $cut / 2}]
-        set right [expr {[lindex $xs end] + $cut / 2}]
-        paint_box locali $left [expr {$row - $pad_half}] $right [expr {$row + $pad_half}]
-        lappend pads [dict create net [dict get $bar net] left $left right $right]
-    }
-
-    # via stacks from each pad to the met2 join
-    variable via_half
-    variable via_cut
-    foreach join [dict get $plan joins] {
-        set xs [dict get $join xs]
-        foreach x $xs {
-            mcon_at $x $row
-            paint_box metal1 [expr {$x - $via_half}] [expr {$row - $via_cut}] \
-                [expr {$x + $via_half}] [expr {$row + $via_cut}]
-            paint_box via1 [expr {$x - $via_cut}] [expr {$row - $via_cut}] \
-                [expr {$x + $via_cut}] [expr {$row + $via_cut}]
-        }
-        paint_box metal2 [expr {[lindex $xs 0] - $via_half}] [expr {$row - $via_cut}] \
-            [expr {[lindex $xs end] + $via_half}] [expr {$row + $via_cut}]
-    }
-    return $pads
-}
-
-# Widens an input's gate pad over the nearest routing track
-proc zonal::layout::pin_pad {pads net width t} {
-    variable li_space
-    variable edge_li
-    variable cut
-    set site [dict get $t site_width]
-    set offset [dict get $t track_offset]
-    set row [dict get $t gate_row]
-    variable pad_half
-
-    set count [llength $pads]
-    for {set i 0} {$i < $count} {incr i} {
-        set pad [lindex $pads $i]
-        if {[dict get $pad net] ne $net} continue
-        set floor $edge_li
-        set ceiling [expr {$width - $edge_li}]
-        if {$i > 0} {
-            set floor [expr {[dict get [lindex $pads [expr {$i - 1}]] right] + $li_space}]
-        }
-        if {$i + 1 < $count} {
-            set ceiling [expr {[dict get [lindex $pads [expr {$i + 1}]] left] - $li_space}]
-        }
-        set left [dict get $pad left]
-        set right [dict get $pad right]
-        set best ""
-        for {set track $offset} {$track < $width} {incr track $site} {
-            set a [expr {min($left, $track - $cut / 2)}]
-            set b [expr {max($right, $track + $cut / 2)}]
-            if {$a < $floor || $b > $ceiling} continue
-            set cost [expr {($b - $a) - ($right - $left)}]
-            if {$best eq "" || $cost < [lindex $best 0]} {
-                set best [list $cost $a $b $track]
-            }
-        }
-        if {$best eq ""} continue
-        lassign $best cost a b track
-        paint_box locali $a [expr {$row - $pad_half}] $b [expr {$row + $pad_half}]
-        return [list [expr {$track - $cut / 2}] [expr {$row - $cut / 2}] \
-                     [expr {$track + $cut / 2}] [expr {$row + $cut / 2}]]
-    }
-    error "input $net: no gate pad reaches a routing track"
-}
-
-proc zonal::layout::label_port {name layer rect index use class} {
-    lassign $rect x1 y1 x2 y2
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0 0 0 0 c $layer
-    port $name make $index
-    port $name use $use
-    port $name class $class
-}
-
-# Finds the least shift of the cell that brings a routing track within reach
-# of one of the output's contact strips, where reach is what li1 spacing to
-# the band's other strips and bridges allows.  Returns the shift and the pin:
-# track, li1 left and right, bottom and top, all before the shift.
-proc zonal::layout::output_pin {strips bridges net t} {
-    variable cut
-    variable li_space
-    set site [dict get $t site_width]
-    set offset [dict get $t track_offset]
-
-    # The outermost strips lie 0.145 um inside their diffusion, which lies
-    # 0.14 um inside the cell, so a pin within 0.115 um past them keeps its
-    # li1 0.085 um from the cell's sides.
-    set xs {}
-    foreach strip $strips { lappend xs [dict get $strip x] }
-    foreach bridge $bridges { lappend xs [lindex $bridge 2] }
-    set leftmost  [expr {[tcl::mathfunc::min {*}$xs] - 23}]
-    set rightmost [expr {[tcl::mathfunc::max {*}$xs] + 23}]
-
-    set best ""
-    foreach strip $strips {
-        if {[dict get $strip net] ne $net} continue
-        set band [dict get $strip band]
-        set x [dict get $strip x]
-
-        # li1 of other nets in the band
-        set obstacles {}
-        foreach other $strips {
-            if {[dict get $other band] eq $band && [dict get $other net] ne $net} {
-                lappend obstacles [list [expr {[dict get $other x] - $cut / 2}] \
-                    [expr {[dict get $other x] + $cut / 2}]]
-            }
-        }
-        foreach bridge $bridges {
-            lassign $bridge bridge_band x1 x2
-            if {$bridge_band eq $band && $x1 != $x} {
-                lappend obstacles [list [expr {$x1 - $cut / 2}] [expr {$x2 + $cut / 2}]]
-            }
-        }
-        set low $leftmost
-        set high $rightmost
-        foreach obstacle $obstacles {
-            lassign $obstacle a b
-            if {$b < $x} { set low [expr {max($low, $b + $li_space + $cut / 2)}] }
-            if {$a > $x} { set high [expr {min($high, $a - $li_space - $cut / 2)}] }
-        }
-
-        # least shift that puts a track in reach, the nearest track taken
-        for {set shift 0} {$shift < $site} {incr shift} {
-            set found ""
-            set first [expr {int(floor(($x - $site - $offset + $shift) / double($site)))}]
-            for {set k $first} {$k <= $first + 2} {incr k} {
-                set track [expr {$offset - $shift + $site * $k}]
-                if {$track < $low || $track > $high} continue
-                if {$found eq "" || abs($track - $x) < abs($found - $x)} {
-                    set found $track
-                }
-            }
-            if {$found eq ""} continue
-            if {$best eq "" || $shift < [lindex $best 0]} {
-                set best [list $shift [list $found \
-                    [expr {min($x, $found) - $cut / 2}] [expr {max($x, $found) + $cut / 2}] \
-                    [dict get $strip bottom] [dict get $strip top]]]
-            }
-            break
-        }
-    }
-    if {$best eq ""} { error "output $net has no contact" }
-    return $best
-}
-
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 
+# Finger subcells are drawn once per type, size and kind, and read back.
+proc zonal::layout::finger_shapes {cell finger cache} {
+    upvar 1 $cache made
+    set key [list [dict get $finger type] [dict get $finger width_um] \
+        [dict get $finger length_um] [subcell_kind [dict get $finger kind]]]
+    if {![info exists made($key)]} {
+        set child [subcell $cell {*}$key]
+        set shapes [shapes $child [dict get $finger type]]
+        set asked $finger
+        dict set asked kind [subcell_kind [dict get $finger kind]]
+        read_back $asked $shapes
+        set made($key) [list $child $shapes]
+    }
+    return $made($key)
+}
+
+# Poly contacts closer to psdm than licon.9 allows.  The mask hints are
+# turned into psdm only when GDS is written, and signoff's decks do not hold
+# this rule, so the generator checks it on the written layout.
+proc zonal::layout::licon_faults {rects t} {
+    variable licon_psdm
+    variable grid
+    set low  [expr {[dict get $t psdm_bottom] - $licon_psdm}]
+    set high [expr {[dict get $t psdm_top] + $licon_psdm}]
+    set out {}
+    foreach rect $rects {
+        set numbers [lmap value $rect {string is integer -strict $value}]
+        if {[llength $rect] != 4 || 0 in $numbers} {
+            error "poly contact \"$rect\" is not a rectangle"
+        }
+        lassign $rect x1 y1 x2 y2
+        if {$y2 > $low && $y1 < $high} {
+            lappend out [format "poly contact at (%.3f, %.3f) is within 0.11 um of psdm (licon.9)" \
+                [expr {$x1 * $grid}] [expr {$y1 * $grid}]]
+        }
+    }
+    return $out
+}
+
+# Vertical positions from the bands: nfets stand on the n band's bottom and
+# pfets hang from the p band's top.
+proc zonal::layout::settle {columns outlines t} {
+    set out {}
+    foreach column $columns {
+        foreach band {n p} {
+            if {![dict exists $column $band]} continue
+            set finger [dict get $column $band]
+            set shape [dict get $outlines [dict get $finger name]]
+            if {$band eq "n"} {
+                set y [expr {[dict get $t nband_bottom] - [dict get $shape diff_bottom]}]
+            } else {
+                set y [expr {[dict get $t pband_top] - [dict get $shape diff_top]}]
+            }
+            dict set finger y $y
+            dict set finger poly_top [dict get $shape poly_top]
+            dict set finger poly_bottom [dict get $shape poly_bottom]
+            dict set column $band $finger
+        }
+        lappend out $column
+    }
+    return $out
+}
+
+proc zonal::layout::width_of {columns outlines} {
+    variable edge_diff
+    variable edge_poly
+    variable pad_half_x
+    set right 0
+    foreach column $columns {
+        set x [dict get $column x]
+        set right [expr {max($right, $x + [channel_half $column] + $edge_poly)}]
+        foreach band {n p} {
+            if {![dict exists $column $band]} continue
+            set finger [dict get $column $band]
+            set shape [dict get $outlines [dict get $finger name]]
+            set right [expr {max($right, $x + [dict get $shape right] + $edge_diff)}]
+        }
+    }
+    return $right
+}
+
+# Everything a candidate needs before it is drawn: the cell moved so that
+# the output reaches a track, its width, the met1 tracks, the gate joins, the
+# input pins and the channel crossings, which keep clear of the gate row's
+# via stacks and of each input pin's track.  A refusal is an error.
+proc zonal::layout::design {columns bridges runs outlines topo t} {
+    variable m1_end
+    set outputs [dict get $topo outputs]
+
+    # The output's pin is one of its contact strips widened in li1 over a
+    # routing track.  The cell moves right only as far as that needs.
+    set strips [strips $columns $outlines]
+    lassign [output_pin $strips {} [lindex $outputs 0] $t] offset pin
+    set columns [shift $columns $offset]
+    set strips [strips $columns $outlines]
+    lassign $pin track low high y1 y2
+    set pin [list [expr {$track + $offset}] [expr {$low + $offset}] [expr {$high + $offset}] $y1 $y2]
+    set moved {}
+    foreach bridge $bridges {
+        dict incr bridge left $offset
+        dict incr bridge right $offset
+        lappend moved $bridge
+    }
+
+    set site [dict get $t site_width]
+    set right [width_of $columns $outlines]
+    set width [expr {(($right + $site - 1) / $site) * $site}]
+
+    # A crossing that finds no room widens the cell by up to two sites.
+    set wiring [route $strips $outputs]
+    set plan [gate_plan $columns $runs [fixed_crossings $wiring]]
+    for {set extra 0} {1} {incr extra} {
+        set pins [dict create]
+        set keep [dict get $plan channel]
+        foreach net [dict get $topo inputs] {
+            set choice [pin_pad [pad_extents $plan] $net $width $t]
+            dict set pins $net $choice
+            set track [lindex $choice 2]
+            lappend keep [list [expr {$track - $m1_end}] [expr {$track + $m1_end}]]
+        }
+        if {![catch {crossings $wiring $width $keep} verticals]} break
+        if {$extra == 2} { error $verticals }
+        incr width $site
+    }
+
+    return [dict create width $width columns $columns bridges $moved runs $runs \
+        outlines $outlines strips $strips pin $pin wiring $wiring plan $plan \
+        pins $pins verticals $verticals]
+}
+
 proc zonal::layout::draw {topo decision template} {
     variable cut
-    variable edge_diff
+    variable alignment_limit
 
     set t [template_units $template]
     set cell [dict get $topo name]
@@ -962,106 +258,146 @@ proc zonal::layout::draw {topo decision template} {
                    which this generator does not join yet"
         }
     }
+    set outputs [dict get $topo outputs]
+    if {[llength $outputs] != 1} {
+        error "$cell: this generator draws cells of one output"
+    }
 
     load $cell -force
     snap internal
     box 0 0 0 0
 
-    # device subcells, one per distinct size
-    set devices [devices $topo $decision]
-    set geometry [dict create]
-    set made [dict create]
-    foreach device $devices {
-        set key [list [dict get $device type] [dict get $device width_um] \
-            [dict get $device length_um] [dict get $device fingers]]
-        if {![dict exists $made $key]} {
-            set child [subcell $cell {*}$key]
-            dict set made $key [list $child [shapes $child [dict get $device type]]]
-        }
-        lassign [dict get $made $key] child shapes
-        read_back $device $shapes
-        dict set geometry [dict get $device name] $shapes
+    # band sequences with sizes, from either end of each band's walk
+    set sizes [dict get $decision groups]
+    set byName [dict create]
+    foreach device [zonal::strings::stacked $topo $decision] {
+        dict set byName [dict get $device name] $device
     }
-
-    # orientation per band, then columns
-    set oriented {}
-    foreach type {nfet pfet} {
+    set chains [zonal::strings::strings $topo $decision]
+    # Each band is walked from either end, with its strings in the
+    # topology's order or after its single devices, which keeps the fingers
+    # of one gate together where strings would split them.
+    foreach type {nfet pfet} band {n p} {
         set list {}
-        foreach device $devices {
-            if {[dict get $device type] eq $type} { lappend list $device }
-        }
-        lappend oriented {*}[orient $list]
-    }
-    set columns [columns $oriented]
-
-    # vertical positions from the bands
-    set fixed {}
-    foreach column $columns {
-        foreach band {n p} {
-            if {![dict exists $column $band]} continue
-            set device [dict get $column $band]
-            set shapes [dict get $geometry [dict get $device name]]
-            lassign [dict get $shapes diff] x1 y1 x2 y2
-            if {$band eq "n"} {
-                set y [expr {[dict get $t nband_bottom] - $y1}]
+        set singles {}
+        set strings {}
+        foreach chain $chains {
+            if {[dict get $chain type] ne $type} continue
+            lappend list $chain
+            if {[llength [dict get $chain devices]] == 1} {
+                lappend singles $chain
             } else {
-                set y [expr {[dict get $t pband_top] - $y2}]
-                lassign [dict get $shapes well] w1 v1 w2 v2
-                if {$y + $v1 < [dict get $t nwell_bottom] || $y + $v2 > [dict get $t nwell_top]} {
-                    error "device [dict get $device name]: its own n-well leaves the row's n-well"
+                lappend strings $chain
+            }
+        }
+        set variants($band) {}
+        foreach order [list $list [concat $singles $strings]] {
+            foreach start {0 1} {
+                set found {}
+                foreach finger [sequence $order $start] {
+                    if {$finger ne "break"} { set finger [sized $finger $type $sizes $byName] }
+                    lappend found $finger
+                }
+                if {$found ni $variants($band)} { lappend variants($band) $found }
+            }
+        }
+    }
+
+    # The narrowest candidate whose gate joins can be drawn wins, the first
+    # on a tie.
+    set best ""
+    set refusal ""
+    foreach nsequence $variants(n) {
+        foreach psequence $variants(p) {
+            foreach candidate [candidates $nsequence $psequence $alignment_limit] {
+                set columns [kinds $candidate]
+                set outlines [dict create]
+                foreach column $columns {
+                    foreach band {n p} {
+                        if {![dict exists $column $band]} continue
+                        set finger [dict get $column $band]
+                        lassign [finger_shapes $cell $finger made] child shapes
+                        dict set outlines [dict get $finger name] [outline $finger $shapes]
+                    }
+                }
+                lassign [place $columns $outlines] placed bridges runs
+                set placed [settle $placed $outlines $t]
+                if {[catch {design $placed $bridges $runs $outlines $topo $t} found]} {
+                    if {$refusal eq ""} { set refusal $found }
+                    if {[info exists ::env(ZONAL_TRACE)]} { puts "refused: $found" }
+                    continue
+                }
+                if {$best eq "" || [dict get $found width] < [dict get $best width]} {
+                    set best $found
                 }
             }
-            dict set device y $y
-            dict set device gates [dict get $shapes gates]
-            dict set column $band $device
         }
-        lappend fixed $column
     }
-    set columns [place $fixed $geometry]
+    if {$best eq ""} { error "$cell: no order can be drawn: $refusal" }
+    dict with best {}
 
-    # The output's pin is one of its contact strips widened in li1 over a
-    # routing track.  The cell moves right only as far as that needs.
-    set outputs [dict get $topo outputs]
-    lassign [strips $columns $geometry] strips bridges
-    lassign [output_pin $strips $bridges [lindex $outputs 0] $t] offset pin
-    set columns [shift $columns $offset]
-    lassign [strips $columns $geometry] strips bridges
+    # the pfets' own n-wells stay inside the row's
+    foreach column $columns {
+        if {![dict exists $column p]} continue
+        set finger [dict get $column p]
+        lassign [dict get [lindex [finger_shapes $cell $finger made] 1] well] w1 v1 w2 v2
+        set y [dict get $finger y]
+        if {$y + $v1 < [dict get $t nwell_bottom] || $y + $v2 > [dict get $t nwell_top]} {
+            error "finger [dict get $finger name]: its own n-well leaves the row's n-well"
+        }
+    }
 
-    # width from the rightmost shape
-    set site [dict get $t site_width]
-    set right 0
+    # fingers
+    set expected [dict create]
     foreach column $columns {
         foreach band {n p} {
             if {![dict exists $column $band]} continue
-            set device [dict get $column $band]
-            set shapes [dict get $geometry [dict get $device name]]
-            set right [expr {max($right, [dict get $device x] + [lindex [dict get $shapes diff] 2])}]
+            set finger [dict get $column $band]
+            set shape [dict get $outlines [dict get $finger name]]
+            set child [lindex [finger_shapes $cell $finger made] 0]
+            set x [expr {[dict get $finger x] + [dict get $shape origin]}]
+            if {[dict get $shape flip]} {
+                getcell $child h child 0 0 parent $x [dict get $finger y]
+            } else {
+                getcell $child child 0 0 parent $x [dict get $finger y]
+            }
+            identify [dict get $finger name]
+            dict incr expected $child
         }
     }
-    set width [expr {(($right + $edge_diff + $site - 1) / $site) * $site}]
 
-    # devices
+    # Each finger's diffusion is filled to its full width out to its ends,
+    # because an end contact with 0.04 um of side enclosure stands 0.02 um
+    # short of the band at top and bottom, which leaves notches.
     foreach column $columns {
         foreach band {n p} {
             if {![dict exists $column $band]} continue
-            set device [dict get $column $band]
-            set key [list [dict get $device type] [dict get $device width_um] \
-                [dict get $device length_um] [dict get $device fingers]]
-            set child [lindex [dict get $made $key] 0]
-            getcell $child child 0 0 parent [dict get $device x] [dict get $device y]
-            identify [dict get $device name]
+            set finger [dict get $column $band]
+            set shape [dict get $outlines [dict get $finger name]]
+            lappend bridges [dict create band $band \
+                left [expr {[dict get $finger x] - [dict get $shape left]}] \
+                right [expr {[dict get $finger x] + [dict get $shape right]}] \
+                width [dict get $finger width]]
         }
     }
 
-    # wiring
-    set plan [route $strips $columns $outputs]
-    rails $width $t
+    # diffusion between neighbours pushed apart
     foreach bridge $bridges {
-        lassign $bridge band x1 x2 y1 y2
-        paint_box locali [expr {$x1 - $cut / 2}] $y1 [expr {$x2 + $cut / 2}] $y2
+        set left  [dict get $bridge left]
+        set right [dict get $bridge right]
+        if {[dict get $bridge band] eq "n"} {
+            set bottom [dict get $t nband_bottom]
+            paint_box ndiff $left $bottom $right [expr {$bottom + [dict get $bridge width]}]
+        } else {
+            set top [dict get $t pband_top]
+            paint_box pdiff $left [expr {$top - [dict get $bridge width]}] $right $top
+        }
     }
-    draw_wires $plan $strips $width $t
-    set pads [draw_gates $plan $t]
+
+    # gates and wiring
+    draw_gates $columns $plan $t
+    rails $width $t
+    draw_wires $wiring $strips $t $verticals
 
     # wells and implant hints
     set height [dict get $t height]
@@ -1070,16 +406,16 @@ proc zonal::layout::draw {topo decision template} {
 
     # ports: inputs, outputs, VGND, VNB, VPB, VPWR
     set index 1
+    set row [dict get $t gate_row]
     foreach net [dict get $topo inputs] {
-        label_port $net locali [pin_pad $pads $net $width $t] $index signal input
+        lassign [dict get $pins $net] a b track
+        paint_box locali $a [expr {$row - $cut / 2}] $b [expr {$row + $cut / 2}]
+        label_port $net locali [list [expr {$track - $cut / 2}] [expr {$row - $cut / 2}] \
+            [expr {$track + $cut / 2}] [expr {$row + $cut / 2}]] $index signal input
         incr index
     }
-    if {[llength $outputs] != 1} {
-        error "$cell: this generator draws cells of one output"
-    }
     lassign $pin track low high y1 y2
-    set track [expr {$track + $offset}]
-    paint_box locali [expr {$low + $offset}] $y1 [expr {$high + $offset}] $y2
+    paint_box locali $low $y1 $high $y2
     set y [expr {($y1 + $y2) / 2}]
     label_port [lindex $outputs 0] locali [list [expr {$track - $cut / 2}] [expr {$y - $cut / 2}] \
         [expr {$track + $cut / 2}] [expr {$y + $cut / 2}]] $index signal output
@@ -1113,5 +449,34 @@ proc zonal::layout::draw {topo decision template} {
     cellname timestamp $cell 1
     writeall force {*}$children $cell
 
+    # subcells of candidates that lost are not kept
+    foreach key [array names made] {
+        set child [lindex $made($key) 0]
+        if {$child ni $children} { file delete $child.mag }
+    }
+
+    # licon.9 on the written cell
+    set layers [read_mag $cell.mag]
+    if {![dict exists $layers polycont]} {
+        error "$cell: the written cell has no poly contact"
+    }
+    set faults [licon_faults [dict get $layers polycont] $t]
+    if {[llength $faults]} {
+        error "$cell: [join $faults {; }]"
+    }
+
+    # every finger read back from the written cell
+    set drawn [instances $cell.mag]
+    dict for {child count} $expected {
+        set found [expr {[dict exists $drawn $child] ? [dict get $drawn $child] : 0}]
+        if {$found != $count} {
+            error "$cell: $child placed $found times, asked $count"
+        }
+    }
+    dict for {child count} $drawn {
+        if {![dict exists $expected $child]} {
+            error "$cell: $child placed $count times, asked none"
+        }
+    }
     return [dict create cell $cell width $width children $children]
 }

@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require zonal::fingers 0.1
 package require zonal::tables  0.1
+package require zonal::strings 0.1
 package provide zonal::netlist 0.1
 
 namespace eval zonal::netlist {
@@ -19,7 +20,8 @@ namespace eval zonal::netlist {
 # ------------------------------------------------------------------------------
 
 # One instance per finger: the extracted layout has one device per finger
-# and LVS pairs them one to one, so m= would not match.
+# and LVS pairs them one to one, so m= would not match.  Each copy of a
+# series string has inner nets of its own, as drawn.
 proc zonal::netlist::cdl {topology decision} {
     variable supplies
     variable bodies
@@ -38,24 +40,20 @@ proc zonal::netlist::cdl {topology decision} {
         "" \
         ".subckt $cell [join $ports]"]
 
-    foreach device [dict get $topology devices] {
-        set name [dict get $device name]
-        set group [dict get $device group]
-        set type [dict get $device type]
+    foreach finger [zonal::strings::fingers $topology $decision] {
+        set name [dict get $finger name]
+        set group [dict get $finger group]
+        set type [dict get $finger type]
         if {![dict exists $sizes $group]} {
             error "the decision has no size for group $group of device $name"
         }
         set size [dict get $sizes $group]
-        set fingers [zonal::fingers::format [dict get $size fingers]]
         set width [zonal::fingers::format [dict get $size finger_width]]
         set length [zonal::fingers::format [dict get $size length]]
-
-        for {set k 1} {$k <= $fingers} {incr k} {
-            lappend lines [join [list X${name}_$k \
-                [dict get $device drain] [dict get $device gate] \
-                [dict get $device source] [dict get $bodies $type] \
-                [dict get $models $type] w=$width l=$length]]
-        }
+        lappend lines [join [list X${name}_[dict get $finger copy] \
+            [dict get $finger drain] [dict get $finger gate] \
+            [dict get $finger source] [dict get $bodies $type] \
+            [dict get $models $type] w=$width l=$length]]
     }
     lappend lines ".ends"
     return [join $lines \n]\n

@@ -4,10 +4,11 @@
 # ==============================================================================
 
 # Draws zo_majn_1 in a scratch copy of the project with every finger of one
-# band widened in 0.01 um steps from the template's maximum, the other band
-# at its maximum, and prints signoff's drc verdict for each until the first
-# failure.  The scratch template's limits are raised so that the reader
-# accepts the wider fingers.
+# band stepped by 0.01 um from the template's maximum, the other band at its
+# maximum, and prints signoff's drc verdict for each: upward until the first
+# failure, or downward until the first pass when the maximum itself fails.
+# The scratch template's limits are raised so that the reader accepts the
+# wider fingers.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 read -r nmax pmax < <(awk '$2=="nband_max"{n=$3} $2=="pband_max"{p=$3} END{print n, p}' "$root/config/template.tcl")
@@ -24,7 +25,7 @@ probe() {
     cat > probe/zo_majn_1.tcl <<DECISION
 decision zo_majn_1 -source probe
 size nab -fingers 1 -finger_width $n -length 0.15
-size nc  -fingers 3 -finger_width $n -length 0.15
+size nc  -fingers 1 -finger_width $n -length 0.15
 size pab -fingers 1 -finger_width $p -length 0.15
 size pc  -fingers 3 -finger_width $p -length 0.15
 DECISION
@@ -39,9 +40,17 @@ DECISION
 }
 
 for band in n p; do
-    for step in 0 1 2 3 4 5; do
-        width=$(awk -v base="$([ $band = n ] && echo "$nmax" || echo "$pmax")" -v step="$step" \
-            'BEGIN{printf "%.2f", base + step / 100}')
-        if [ $band = n ]; then probe "$width" "$pmax" || break; else probe "$nmax" "$width" || break; fi
-    done
+    base=$([ $band = n ] && echo "$nmax" || echo "$pmax")
+    try() {
+        if [ $band = n ]; then probe "$1" "$pmax"; else probe "$nmax" "$1"; fi
+    }
+    if try "$base"; then
+        for step in 1 2 3 4 5; do
+            try "$(awk -v b="$base" -v s="$step" 'BEGIN{printf "%.2f", b + s / 100}')" || break
+        done
+    else
+        for step in 1 2 3 4 5; do
+            try "$(awk -v b="$base" -v s="$step" 'BEGIN{printf "%.2f", b - s / 100}')" && break
+        done
+    fi
 done

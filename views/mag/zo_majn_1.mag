@@ -3,65 +3,58 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1260 1842 3192 1852
-rect -1298 -999 3230 1842
-rect -1260 -1308 3192 -999
+rect -1260 1842 2640 1852
+rect -1298 -999 2678 1842
+rect -1260 -1308 2640 -999
 << nwell >>
-rect -38 261 1970 582
+rect -38 261 1418 582
 << pwell >>
-rect 0 0 1932 203
+rect 0 0 1380 203
+<< ndiff >>
+rect 28 55 1348 155
+<< pdiff >>
+rect 27 369 1263 489
 << poly >>
-rect 94 290 124 369
-rect 198 290 228 369
-rect 302 290 332 369
-rect 518 290 548 369
-rect 622 290 652 369
-rect 726 290 756 369
-rect 1000 290 1030 369
-rect 1266 290 1296 369
-rect 1540 290 1570 369
-rect 1644 290 1674 369
-rect 1748 290 1778 369
-rect 82 274 344 290
-rect 82 240 92 274
-rect 126 240 196 274
-rect 230 240 300 274
-rect 334 240 344 274
-rect 82 224 344 240
-rect 506 274 1127 290
-rect 506 240 516 274
-rect 550 240 620 274
-rect 654 240 724 274
-rect 758 240 998 274
-rect 1032 240 1127 274
-rect 506 224 1127 240
-rect 1169 274 1393 290
-rect 1169 240 1264 274
-rect 1298 240 1393 274
-rect 1169 224 1393 240
-rect 1528 274 1790 290
-rect 1528 240 1538 274
-rect 1572 240 1642 274
-rect 1676 240 1746 274
-rect 1780 240 1790 274
-rect 1528 224 1790 240
-rect 113 155 313 224
-rect 537 155 737 224
-rect 915 155 1115 224
-rect 1181 155 1381 224
-rect 1559 155 1759 224
+rect 80 265 110 343
+rect 166 265 196 343
+rect 252 265 282 343
+rect 80 249 282 265
+rect 80 215 121 249
+rect 155 215 282 249
+rect 80 199 282 215
+rect 338 265 368 343
+rect 424 265 454 343
+rect 510 265 540 343
+rect 338 249 540 265
+rect 338 215 379 249
+rect 413 215 540 249
+rect 338 199 540 215
+rect 596 265 626 343
+rect 682 265 712 343
+rect 768 265 798 343
+rect 938 265 968 343
+rect 1180 265 1210 343
+rect 596 249 798 265
+rect 596 215 637 249
+rect 671 215 798 249
+rect 596 199 798 215
+rect 853 249 1053 265
+rect 853 215 936 249
+rect 970 215 1053 249
+rect 81 181 281 199
+rect 339 181 539 199
+rect 597 181 797 199
+rect 853 181 1053 215
+rect 1095 249 1295 265
+rect 1095 215 1178 249
+rect 1212 215 1295 249
+rect 1095 181 1295 215
 << polycont >>
-rect 92 240 126 274
-rect 196 240 230 274
-rect 300 240 334 274
-rect 516 240 550 274
-rect 620 240 654 274
-rect 724 240 758 274
-rect 998 240 1032 274
-rect 1264 240 1298 274
-rect 1538 240 1572 274
-rect 1642 240 1676 274
-rect 1746 240 1780 274
+rect 121 215 155 249
+rect 379 215 413 249
+rect 637 215 671 249
+rect 936 215 970 249
+rect 1178 215 1212 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -78,58 +71,42 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1317 561
-rect 1351 527 1409 561
-rect 1443 527 1501 561
-rect 1535 527 1593 561
-rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1869 561
-rect 1903 527 1932 561
-rect 40 365 74 527
-rect 144 462 178 493
-rect 144 365 178 428
-rect 248 365 282 527
-rect 352 462 498 493
-rect 386 428 498 462
-rect 352 365 498 428
-rect 568 365 602 527
-rect 776 493 810 527
-rect 672 462 706 493
-rect 672 365 706 428
-rect 776 365 984 493
-rect 1046 365 1250 493
-rect 1312 365 1520 493
-rect 1590 462 1624 493
-rect 1590 365 1624 428
-rect 1312 358 1346 365
-rect 1694 358 1728 493
-rect 1798 462 1832 493
-rect 1798 365 1832 428
-rect 92 274 334 290
-rect 126 240 196 274
-rect 230 240 300 274
-rect 92 224 334 240
-rect 516 274 1032 290
-rect 550 240 620 274
-rect 654 240 724 274
-rect 758 240 998 274
-rect 516 224 1032 240
-rect 1264 274 1298 290
-rect 1264 224 1298 240
-rect 1538 274 1780 290
-rect 1572 240 1642 274
-rect 1676 240 1746 274
-rect 1538 224 1780 240
-rect 63 17 97 159
-rect 329 116 521 159
-rect 363 82 521 116
-rect 329 51 521 82
-rect 753 51 899 159
-rect 1431 156 1543 159
-rect 1397 51 1543 156
-rect 1775 116 1809 159
-rect 1775 51 1809 82
-rect 753 17 787 51
+rect 1351 527 1380 561
+rect 35 462 69 493
+rect 35 365 69 428
+rect 121 365 155 527
+rect 207 462 241 493
+rect 207 365 241 428
+rect 293 365 327 527
+rect 379 462 413 493
+rect 379 365 413 428
+rect 465 365 499 527
+rect 551 462 585 493
+rect 551 365 585 428
+rect 637 358 671 493
+rect 723 462 757 493
+rect 723 365 757 428
+rect 809 358 843 493
+rect 1221 365 1255 527
+rect 105 215 121 249
+rect 155 215 171 249
+rect 363 215 379 249
+rect 413 215 431 249
+rect 621 215 637 249
+rect 671 215 707 249
+rect 920 215 936 249
+rect 970 215 986 249
+rect 1162 215 1178 249
+rect 1212 215 1228 249
+rect 36 116 70 159
+rect 36 51 70 82
+rect 292 17 326 159
+rect 550 116 584 159
+rect 550 51 584 82
+rect 765 116 842 159
+rect 765 82 808 116
+rect 765 51 842 82
+rect 1306 17 1340 159
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -145,13 +122,7 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
-rect 1351 -17 1409 17
-rect 1443 -17 1501 17
-rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
+rect 1351 -17 1380 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -168,24 +139,20 @@ rect 1041 527 1075 561
 rect 1133 527 1167 561
 rect 1225 527 1259 561
 rect 1317 527 1351 561
-rect 1409 527 1443 561
-rect 1501 527 1535 561
-rect 1593 527 1627 561
-rect 1685 527 1719 561
-rect 1777 527 1811 561
-rect 1869 527 1903 561
-rect 144 428 178 462
-rect 352 428 386 462
-rect 672 428 706 462
-rect 1590 428 1624 462
-rect 1312 324 1346 358
-rect 1798 428 1832 462
-rect 1694 324 1728 358
-rect 92 240 126 274
-rect 1264 240 1298 274
-rect 329 82 363 116
-rect 1397 156 1431 190
-rect 1775 82 1809 116
+rect 35 428 69 462
+rect 207 428 241 462
+rect 379 428 413 462
+rect 551 428 585 462
+rect 723 428 757 462
+rect 637 324 671 358
+rect 809 324 843 358
+rect 121 215 155 249
+rect 379 215 413 249
+rect 936 215 970 249
+rect 1178 215 1212 249
+rect 36 82 70 116
+rect 550 82 584 116
+rect 808 82 842 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -201,14 +168,8 @@ rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 rect 1225 -17 1259 17
 rect 1317 -17 1351 17
-rect 1409 -17 1443 17
-rect 1501 -17 1535 17
-rect 1593 -17 1627 17
-rect 1685 -17 1719 17
-rect 1777 -17 1811 17
-rect 1869 -17 1903 17
 << metal1 >>
-rect 0 561 1932 592
+rect 0 561 1380 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -224,42 +185,43 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1317 561
-rect 1351 527 1409 561
-rect 1443 527 1501 561
-rect 1535 527 1593 561
-rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1869 561
-rect 1903 527 1932 561
-rect 0 496 1932 527
-rect 132 462 1844 468
-rect 132 428 144 462
-rect 178 428 352 462
-rect 386 428 672 462
-rect 706 428 1590 462
-rect 1624 428 1798 462
-rect 1832 428 1844 462
-rect 132 422 1844 428
-rect 1300 358 1740 364
-rect 1300 324 1312 358
-rect 1346 324 1694 358
-rect 1728 324 1740 358
-rect 1300 318 1740 324
-rect 77 231 83 283
-rect 135 231 141 283
-rect 1249 231 1255 283
-rect 1307 231 1313 283
-rect 1391 196 1437 318
-rect 1385 190 1443 196
-rect 1385 156 1397 190
-rect 1431 156 1443 190
-rect 1385 150 1443 156
-rect 317 116 1821 122
-rect 317 82 329 116
-rect 363 82 1775 116
-rect 1809 82 1821 116
-rect 317 76 1821 82
-rect 0 17 1932 48
+rect 1351 527 1380 561
+rect 0 496 1380 527
+rect 23 462 769 468
+rect 23 428 35 462
+rect 69 428 207 462
+rect 241 428 379 462
+rect 413 428 551 462
+rect 585 428 723 462
+rect 757 428 769 462
+rect 23 422 769 428
+rect 625 358 855 364
+rect 625 324 637 358
+rect 671 324 809 358
+rect 843 324 855 358
+rect 625 318 855 324
+rect 106 206 112 258
+rect 164 206 170 258
+rect 364 206 370 258
+rect 422 206 428 258
+rect 802 122 848 318
+rect 921 206 927 258
+rect 979 206 985 258
+rect 1163 206 1169 258
+rect 1221 206 1227 258
+rect 24 116 82 122
+rect 24 82 36 116
+rect 70 104 82 116
+rect 538 116 596 122
+rect 538 104 550 116
+rect 70 82 550 104
+rect 584 82 596 116
+rect 24 76 596 82
+rect 796 116 854 122
+rect 796 82 808 116
+rect 842 82 854 116
+rect 796 76 854 82
+rect 0 17 1380 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -275,77 +237,116 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
-rect 1351 -17 1409 17
-rect 1443 -17 1501 17
-rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
-rect 0 -48 1932 -17
+rect 1351 -17 1380 17
+rect 0 -48 1380 -17
 << via1 >>
-rect 83 274 135 283
-rect 83 240 92 274
-rect 92 240 126 274
-rect 126 240 135 274
-rect 83 231 135 240
-rect 1255 274 1307 283
-rect 1255 240 1264 274
-rect 1264 240 1298 274
-rect 1298 240 1307 274
-rect 1255 231 1307 240
+rect 112 249 164 258
+rect 112 215 121 249
+rect 121 215 155 249
+rect 155 215 164 249
+rect 112 206 164 215
+rect 370 249 422 258
+rect 370 215 379 249
+rect 379 215 413 249
+rect 413 215 422 249
+rect 370 206 422 215
+rect 927 249 979 258
+rect 927 215 936 249
+rect 936 215 970 249
+rect 970 215 979 249
+rect 927 206 979 215
+rect 1169 249 1221 258
+rect 1169 215 1178 249
+rect 1178 215 1212 249
+rect 1212 215 1221 249
+rect 1169 206 1221 215
 << metal2 >>
-rect 77 231 83 283
-rect 135 231 1255 283
-rect 1307 231 1313 283
-use sky130_fd_pr__nfet_01v8_PQLN53  MN1
+rect 364 419 1227 471
+rect 364 258 428 419
+rect 1163 258 1227 419
+rect 106 206 112 258
+rect 164 206 170 258
+rect 364 206 370 258
+rect 422 206 428 258
+rect 921 206 927 258
+rect 979 206 985 258
+rect 1163 206 1169 258
+rect 1221 206 1227 258
+rect 106 125 170 206
+rect 921 125 985 206
+rect 106 73 985 125
+use sky130_fd_pr__nfet_01v8_R538J3  MN1_1
 timestamp 1
-transform 1 0 1281 0 1 105
-box -162 -76 162 76
-use sky130_fd_pr__nfet_01v8_PQLN53  MN2
+transform 1 0 953 0 1 105
+box -136 -76 136 76
+use sky130_fd_pr__nfet_01v8_6ZXUVS  MN2_1
 timestamp 1
-transform 1 0 1015 0 1 105
-box -162 -76 162 76
-use sky130_fd_pr__nfet_01v8_PQLN53  MN3
+transform 1 0 1222 0 1 105
+box -155 -76 126 76
+use sky130_fd_pr__nfet_01v8_6ZXUVS  MN3_1
 timestamp 1
-transform 1 0 1659 0 1 105
-box -162 -76 162 76
-use sky130_fd_pr__nfet_01v8_PQLN53  MN4
+transform 1 0 724 0 1 105
+box -155 -76 126 76
+use sky130_fd_pr__nfet_01v8_65VRXZ  MN4_1
 timestamp 1
-transform 1 0 213 0 1 105
-box -162 -76 162 76
-use sky130_fd_pr__nfet_01v8_PQLN53  MN5
+transform 1 0 181 0 1 105
+box -153 -76 153 76
+use sky130_fd_pr__nfet_01v8_6ZXUVS  MN5_1
 timestamp 1
-transform 1 0 637 0 1 105
-box -162 -76 162 76
-use sky130_fd_pr__pfet_01v8_hvt_MBSY2M  MP1
+transform 1 0 466 0 1 105
+box -155 -76 126 76
+use sky130_fd_pr__pfet_01v8_hvt_FNAUZU  MP1_1
 timestamp 1
-transform 1 0 1281 0 1 429
-box -113 -122 113 122
-use sky130_fd_pr__pfet_01v8_hvt_MBSY2M  MP2
+transform 1 0 953 0 1 429
+box -87 -122 87 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP2_1
 timestamp 1
-transform 1 0 1015 0 1 429
-box -113 -122 113 122
-use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP3
+transform 1 0 1222 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP3_1
 timestamp 1
-transform 1 0 1659 0 1 429
-box -221 -122 221 122
-use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP4
+transform 1 0 638 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP3_2
 timestamp 1
-transform 1 0 213 0 1 429
-box -221 -122 221 122
-use sky130_fd_pr__pfet_01v8_hvt_M73H2M  MP5
+transform 1 0 724 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP3_3
 timestamp 1
-transform 1 0 637 0 1 429
-box -221 -122 221 122
+transform 1 0 810 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_T4LCSW  MP4_1
+timestamp 1
+transform 1 0 95 0 1 429
+box -104 -122 104 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP4_2
+timestamp 1
+transform 1 0 208 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP4_3
+timestamp 1
+transform 1 0 294 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP5_1
+timestamp 1
+transform 1 0 380 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP5_2
+timestamp 1
+transform 1 0 466 0 1 429
+box -78 -122 77 122
+use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP5_3
+timestamp 1
+transform 1 0 552 0 1 429
+box -78 -122 77 122
 << labels >>
-flabel locali 126 240 155 274 0 FreeSans 0 0 0 0 A
+flabel viali 121 215 155 249 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
-flabel locali 581 240 615 274 0 FreeSans 0 0 0 0 B
+flabel locali 413 215 431 249 0 FreeSans 0 0 0 0 B
 port 2 nsew signal input
-flabel locali 1593 240 1627 274 0 FreeSans 0 0 0 0 C
+flabel locali 673 215 707 249 0 FreeSans 0 0 0 0 C
 port 3 nsew signal input
-flabel locali 1409 88 1443 122 0 FreeSans 0 0 0 0 Y
+flabel locali 765 88 799 122 0 FreeSans 0 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 29 -17 63 17 0 FreeSans 0 0 0 0 VGND
 port 5 nsew ground bidirectional
@@ -356,13 +357,13 @@ port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 0 0 0 0 VPWR
 port 8 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1932 544
+string FIXED_BBOX 0 0 1380 544
 string generator zonal draw, from cells/zo_majn_1.tcl and its sizing decision
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 1932 544
-string MASKHINTS_NSDM 0 -38 1932 203
-string MASKHINTS_PSDM 0 271 1932 582
-string MASKHINTS_STDCELL 0 0 1932 544
+string MASKHINTS_HVTP 0 250 1380 544
+string MASKHINTS_NSDM 0 -38 1380 203
+string MASKHINTS_PSDM 0 271 1380 582
+string MASKHINTS_STDCELL 0 0 1380 544
 << end >>

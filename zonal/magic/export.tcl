@@ -3,6 +3,8 @@
 # ==============================================================================
 
 if {[catch {
+    lappend auto_path [file join $env(ZONAL_ROOT) zonal]
+    source [file join $env(ZONAL_ROOT) zonal layout.tcl]
     set cell $env(ZONAL_CELL)
     cd $env(ZONAL_MAG)
     load $cell

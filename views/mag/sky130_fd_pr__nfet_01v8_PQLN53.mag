@@ -1,36 +1,0 @@
-magic
-tech sky130A
-timestamp 1
-<< checkpaint >>
-rect -680 657 680 668
-rect -705 655 705 657
-rect -711 -655 711 655
-rect -705 -657 705 -655
-rect -680 -668 680 -657
-<< nmos >>
-rect -50 -25 50 25
-<< ndiff >>
-rect -81 19 -50 25
-rect -81 -19 -75 19
-rect -58 -19 -50 19
-rect -81 -25 -50 -19
-rect 50 19 81 25
-rect 50 -19 58 19
-rect 75 -19 81 19
-rect 50 -25 81 -19
-<< ndiffc >>
-rect -75 -19 -58 19
-rect 58 -19 75 19
-<< poly >>
-rect -50 25 50 38
-rect -50 -38 50 -25
-<< locali >>
-rect -75 19 -58 27
-rect -75 -27 -58 -19
-rect 58 19 75 27
-rect 58 -27 75 -19
-<< properties >>
-string gencell sky130_fd_pr__nfet_01v8
-string library sky130
-string parameters w 0.5 l 1 m 1 nf 1 diffcov 100 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt  sky130_fd_bs_flash__special_sonosfet_star  sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_05v0_nvt  sky130_fd_pr__nfet_03v3_nvt} full_metal 1 viasrc 0 viadrn 0 viagate 0 viagb 0 viagr 0 viagl 0 viagt 0 min_allc 0 gate_to_diffcont 0.165
-<< end >>

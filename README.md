@@ -1,6 +1,6 @@
 # zonal-sizer
 
-zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are meant to be chosen on the same extracted netlist, so that diffusion and li1 parasitics are measured rather than guessed; that sizing loop is not built yet, and the present decisions are the topologies' start sizes.
+zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, one call per finger, with series stacks as interleaved strings and one straight poly column per gate, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are meant to be chosen on the same extracted netlist, so that diffusion and li1 parasitics are measured rather than guessed; that sizing loop is not built yet, and the present decisions are the topologies' start sizes.
 
 ## Commands
 
@@ -27,7 +27,7 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 |---|---|
 | `cells/` | topology files, read by a safe interpreter |
 | `config/` | row template, cost weights, corners and characterisation tables |
-| `zonal/` | the Tcl packages, and the Magic batch scripts under `zonal/magic/` |
+| `zonal/` | the Tcl packages, the layout generator's steps under `zonal/layout/` and the Magic batch scripts under `zonal/magic/` |
 | `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`, `models`, `liberty`, `bench`) and `setup` |
 | `benches/` | the fo4 bench (generated), the threshold and off-nfet benches, and the input-energy study |
 | `views/` | committed sizing decisions, views and Liberty, all generated |
