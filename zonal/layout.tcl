@@ -324,7 +324,6 @@ proc zonal::layout::draw {topo decision template} {
                 set placed [settle $placed $outlines $t]
                 if {[catch {design $placed $bridges $runs $outlines $topo $t} found]} {
                     if {$refusal eq ""} { set refusal $found }
-                    if {[info exists ::env(ZONAL_TRACE)]} { puts "refused: $found" }
                     continue
                 }
                 if {$best eq "" || [dict get $found width] < [dict get $best width]} {
