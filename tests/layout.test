@@ -256,4 +256,41 @@ test layout-pin-7 "an output with no strip is refused" -body {
     zonal::layout::output_pin [list [strip VGND 110]] {} Y $rows
 } -returnCodes error -result "output Y has no contact"
 
+# ------------------------------------------------------------------------------
+# Channel crossings
+# ------------------------------------------------------------------------------
+
+# Net Y rises from its n contact at 200 under a via stack and steps sideways
+# at its landing; net X, on the n track, keeps its vertical clear of that.
+proc crossing_plan {extra} {
+    return [dict create \
+        wires [concat [list [dict create net X track n xs {450 600}] \
+                            [dict create net X track p_inner xs {450 600}] \
+                            [dict create net Y track p_inner xs {100 200}]] $extra] \
+        crosses [dict create Y [dict create mode strips xs {200}] \
+                             X [dict create mode track xs {450 600}]]]
+}
+
+test layout-crossing-1 "a crossing under a via stack steps sideways at its landing, to the nearer side" -body {
+    dict get [zonal::layout::crossings [crossing_plan {}] 1000 {{170 230}}] Y
+} -result {{200 119}}
+
+test layout-crossing-2 "blocked on the left, it steps right, and the n-track vertical keeps clear" -body {
+    set found [zonal::layout::crossings [crossing_plan {}] 1000 {{170 230} {60 110}}]
+    list [dict get $found Y] [dict get $found X]
+} -result {{{200 281}} {{450 450}}}
+
+test layout-crossing-3 "of two crossings crowded by via stacks the second is refused, naming its net" -body {
+    set plan [crossing_plan {}]
+    dict set plan crosses Z [dict create mode strips xs {450}]
+    dict unset plan crosses X
+    dict set plan wires [list [dict create net Y track p_inner xs {100 200}] \
+        [dict create net Z track p_inner xs {450 470}]]
+    zonal::layout::crossings $plan 660 {{170 230} {60 110} {420 480} {340 360} {480 700}}
+} -returnCodes error -match glob -result "net Z: no room for its channel crossing*"
+
+test layout-crossing-4 "a crossing with no room is refused, naming the net" -body {
+    zonal::layout::crossings [crossing_plan {}] 260 {{0 300}}
+} -returnCodes error -match glob -result "net Y: no room for its channel crossing*"
+
 cleanupTests

@@ -209,7 +209,11 @@ proc zonal::layout::crossings {plan width channel} {
             foreach x $xs { lappend landings [list [expr {$x - $m1_end}] [expr {$x + $m1_end}]] }
         }
     }
+    # Verticals keep clear of the via stacks and of each other; a landing and
+    # its step lie below the via stacks, so only the other crossings' landings,
+    # steps and verticals bound them.
     set verticals $channel
+    set risers {}
     set steps {}
     set out [dict create]
 
@@ -224,7 +228,7 @@ proc zonal::layout::crossings {plan width channel} {
                     [nearest $n_left $width]]
                 set chosen ""
                 foreach x $candidates {
-                    if {[overlaps $verticals [expr {$x - $m1_half}] [expr {$x + $m1_half}] $m1_space]} continue
+                    if {[overlaps [concat $verticals $steps] [expr {$x - $m1_half}] [expr {$x + $m1_half}] $m1_space]} continue
                     set fits 1
                     foreach track {n p_inner} left [list $n_left $p_left] right [list $n_right $p_right] {
                         set a [expr {min($left, $x) - $m1_end}]
@@ -249,7 +253,7 @@ proc zonal::layout::crossings {plan width channel} {
                     if {[overlaps $verticals [expr {$place - $m1_half}] [expr {$place + $m1_half}] $m1_space]} continue
                     set a [expr {min($x, $place) - $m1_end}]
                     set b [expr {max($x, $place) + $m1_end}]
-                    if {[overlaps [concat $landings $steps] $a $b $m1_space]} continue
+                    if {[overlaps [concat $landings $steps $risers] $a $b $m1_space]} continue
                     set a [expr {min($p_left, $place) - $m1_end}]
                     set b [expr {max($p_right, $place) + $m1_end}]
                     if {[overlaps [dict get $others p_inner] $a $b $m1_space]} continue
@@ -261,6 +265,7 @@ proc zonal::layout::crossings {plan width channel} {
                            [format %.3f [expr {$x * 0.005}]] um"
                 }
                 lappend verticals [list [expr {$chosen - $m1_half}] [expr {$chosen + $m1_half}]]
+                lappend risers [list [expr {$chosen - $m1_half}] [expr {$chosen + $m1_half}]]
                 lappend steps [list [expr {min($x, $chosen) - $m1_end}] [expr {max($x, $chosen) + $m1_end}]]
                 set p_left [expr {min($p_left, $chosen)}]
                 set p_right [expr {max($p_right, $chosen)}]
