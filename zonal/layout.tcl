@@ -172,10 +172,11 @@ proc zonal::layout::settle {columns outlines t} {
     return $out
 }
 
+# The last finger of each band ends in a contact, whose diffusion reaches
+# past any pad of its column, so pads need not be counted here.
 proc zonal::layout::width_of {columns outlines} {
     variable edge_diff
     variable edge_poly
-    variable pad_half_x
     set right 0
     foreach column $columns {
         set x [dict get $column x]
