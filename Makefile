@@ -10,15 +10,13 @@ ZONAL   := bin/zonal
 VIEWS   := mag cdl lef lib
 DRAWN   := mag gds lef cdl verilog
 
-.PHONY: all setup size views models extract liberty benches update-views \
-        test unit signoff check-access clean force
+.PHONY: all setup size reference views models extract liberty benches update-views \
+        test unit signoff check-access check-cost clean force
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-# The sizing loop is not built yet, so size writes each topology's start
-# sizes as its decision.
 all: setup
 	@start=$$(date +%s); \
 	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing && \
@@ -28,12 +26,41 @@ all: setup
 setup:
 	@bin/setup
 
+# zo_inv_1's decision comes from the reference search, which runs outside
+# the main job, so its committed copy is taken unless `make reference` has
+# written a newer one since.  Cells that are not searched yet take their
+# topologies' start sizes.
+SEARCHED := zo_inv_1
+
 size:
-	rm -rf $(BUILD)/sizing
-	@for cell in $(CELLS); do \
+	@mkdir -p $(BUILD)/sizing
+	@for cell in $(SEARCHED); do \
+	    cp -u views/sizing/$$cell.tcl $(BUILD)/sizing/ || exit 1; \
+	done
+	@for cell in $(filter-out $(SEARCHED),$(CELLS)); do \
 	    echo "zonal start $$cell"; \
 	    $(ZONAL) start $$cell $(BUILD)/sizing/$$cell.tcl || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Reference search, outside the main job
+# ------------------------------------------------------------------------------
+
+# Every listed nfet length is balanced and zo_majn_1's feasibility phase run
+# under it, one length a job; the choice and the trace come last.
+JOBS    ?= $(shell nproc)
+LENGTHS  = $(shell $(ZONAL) lengths)
+
+reference: models
+	@rm -rf $(BUILD)/size/zo_inv_1
+	@start=$$(date +%s); \
+	$(MAKE) -j$(JOBS) $(LENGTHS:%=length-%) && \
+	$(ZONAL) reference $(BUILD)/sizing $(BUILD)/size/zo_inv_1 \
+	    $(LENGTHS:%=$(BUILD)/size/zo_inv_1/L%); status=$$?; \
+	echo "time reference: $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; exit $$status
+
+length-%: force
+	$(ZONAL) balance $* $(BUILD)/size/zo_inv_1/L$*
 
 # Each cell is drawn in a folder of its own, because cells share device
 # subcells and parallel runs would write the same files.  The Verilog comes
@@ -91,6 +118,11 @@ update-views:
 	cp -r $(BUILD)/sizing views/sizing
 	for view in $(VIEWS); do cp -r $(BUILD)/views/$$view views/$$view || exit 1; done
 	cp $(BUILD)/benches/fo4.sp benches/fo4.sp
+	if [ -e $(BUILD)/size/zo_inv_1/trace.csv ]; then \
+	    mkdir -p doc/traces && \
+	    cp $(BUILD)/size/zo_inv_1/trace.csv doc/traces/zo_inv_1.csv && \
+	    cp $(BUILD)/size/zo_inv_1/evaluations.csv doc/traces/zo_inv_1_evaluations.csv || exit 1; \
+	fi
 	rm -rf $(BUILD)/views/verilog
 	for cell in $(CELLS); do $(ZONAL) verilog $$cell $(BUILD)/views/verilog/$$cell.v || exit 1; done
 	cp -r $(BUILD)/views/verilog views/verilog
@@ -116,6 +148,13 @@ check-access:
 	@mkdir -p $(BUILD)
 	tclsh tests/access.test 2>&1 | tee $(BUILD)/access.txt
 	@grep -Eq 'Failed[[:space:]]+0$$' $(BUILD)/access.txt
+
+# The cost's selection tests alone, failing on any failed case, for the
+# least-leaking-state fault
+check-cost:
+	@mkdir -p $(BUILD)
+	tclsh tests/cost.test 2>&1 | tee $(BUILD)/cost.txt
+	@grep -Eq 'Failed[[:space:]]+0$$' $(BUILD)/cost.txt
 
 clean:
 	rm -rf $(BUILD)

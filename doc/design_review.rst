@@ -10,8 +10,11 @@ of the plan, the fix for each and the test or run that covers it. The plan of
 record is revision 3.
 
 This build contains the topology reader, revision 3 of the layout generator
-(series strings, poly columns), the .mag, CDL, LEF, GDS and Verilog views of
-zo_inv_1 and zo_majn_1 at their start sizes, the model subsets, Liberty at tt
+(series strings, poly columns), the first half of the sizing loop (the
+evaluation of a candidate, its invariants and cost, the feasibility phase and
+the reference search), the .mag, CDL, LEF, GDS and Verilog views of zo_inv_1
+at the reference that the search chose and of zo_majn_1 at its start sizes,
+the model subsets, Liberty at tt
 and ss from the project's own ngspice runs on the netlists of ``signoff
 extract`` with wire resistance, Verilog path delays from the committed Liberty,
 and the fo4, threshold and off-nfet benches. signoff's drawn checks (drc,
@@ -88,10 +91,12 @@ requirement was eased. The findings are listed in the following table.
        measured before the template is fixed.
      - In this build, the reader's floor and grid refusal cases and
        tests/readback.test, which reads back the drawn sizes for 1 to 12
-       fingers of each device type. Both run under ``make test``. The
-       11-finger threshold (pre-layout against extracted within 1 mV) and the
-       ss simulation of a 6-finger 4.5 um device are not built yet; they
-       come with the reference search (``loop:reference``).
+       fingers of each device type. Both run under ``make test``.
+       tests/threshold.test draws and extracts the 11-finger inverter and
+       the 6-finger 4.5 um one, each one device a finger. The 6-finger
+       device sweeps and switches at ss (threshold 0.5209 VDD). The
+       11-finger thresholds differ by 1.108 mV against the test's 1 mV
+       (``threshold-1.2``, a listed miss, section 9, L7).
    * - R4
      - The search cannot leave an infeasible start
      - An output pull-up that starts at 1.0 um rises in 276 ps against a
@@ -103,9 +108,11 @@ requirement was eased. The findings are listed in the following table.
        grows all groups of a failing network together by 1.25 times (one
        more finger at the band limit) before the descent, and a cell still
        infeasible after 20 steps fails the build.
-     - The search tests (a start at 1.0 um pull-ups reaches feasibility within
-       the count, a start one step below a bound is mended in one move). Not
-       built yet; the item stays on the pending list (``loop:descent``).
+     - tests/search.test under ``make test``, on drawn and extracted cells
+       under the inverter balanced by hand at Ln = 2.0 um. A two-input NOR
+       whose series pull-ups start at 2 x 0.5 um reaches feasibility in 4
+       steps (``search-phase-1``), and its last infeasible point, 2 x 0.83
+       um, is mended in one move (``search-phase-2``).
    * - R5
      - Sizing cannot fit its CI budget
      - Every ngspice process spends 4.3 to 7 s loading the combined models.
@@ -121,8 +128,10 @@ requirement was eased. The findings are listed in the following table.
      - tests/models.test, which requires the subset and the whole library to
        print the same on and off currents of both devices at tt and ss, and
        refuses a netlist with any other device. The subset loads in 0.06 s
-       against 3.3 s for the whole library. The timed ``make size`` on 2
-       cores is not built yet (``loop:descent``).
+       against 3.3 s for the whole library. ``make reference`` prints its
+       evaluations and wall time: 112 evaluations of eight lengths in 677 s
+       on 2 cores (``taskset -c 0,1``). The timed ``make size`` comes with
+       the descent (``loop:descent``).
    * - R6
      - Liberty tables on finger-level netlists break their budget
      - zo_majn_1 with 17.4 um pfets extracts to about 120 devices, and one
@@ -196,10 +205,10 @@ requirement was eased. The findings are listed in the following table.
      - The reference is the balanced candidate of least area, with no cost
        weights. The input ramps are a fixed point iterated to 1%, and no shunt
        resistance is used where leakage is measured.
-     - The reference trace with each listed length and its area, the ramp
-       iterations printed by the fo4 bench, and zo_majn_1 meeting the drive
-       rule at tt and ss under the chosen reference. Not built yet; the item
-       stays on the pending list (``loop:reference``).
+     - The reference trace, doc/traces/zo_inv_1.csv, lists every length
+       with its area, and the fo4 bench prints its ramp iterations.
+       zo_majn_1 met the drive rule at tt and ss under the chosen reference
+       at its first feasible point (section 9, and S1).
 
 
 2. Second review
@@ -510,10 +519,11 @@ review's own. The faults are listed in the following table.
        carry cell to meet. The rise bound is 43% tighter than that of the
        drawn Ln 1.0 um inverter.
      - medium
-     - Not fixed in this build. The feasibility case of R10 must be repeated
-       at the chosen length, or the length list held to lengths shown
-       feasible, before the reference search is built.
-     - The item stays on the pending list (``loop:reference``).
+     - Fixed by the rule of S1: a length is out unless zo_majn_1 becomes
+       feasible under it. The least-area balanced candidates are now Ln 0.5,
+       0.75 and 1.0 um (5.005 um^2), and under each the phase ended on the
+       latch-up rules with worst ratios of 2.88, 1.40 and 1.01 at tt.
+     - The reference trace, doc/traces/zo_inv_1.csv.
 
 The review also found that a three-input NAND with single-finger columns at
 L = 0.15 um stops with "no gate pad reaches a routing track"; no cell of the
@@ -548,11 +558,15 @@ in this build are listed in the following table.
        becomes feasible, with the least sum of both cells' areas.
      - The reference trace, and zo_majn_1 meeting the drive rule at tt and
        ss under the chosen reference.
-     - Open (``loop:reference``). The study's sizes under an inverter
-       balanced by hand at Ln = 2.0 um were drawn and measured on their
-       extracted netlists by doc/probes/study.sh (its run in
-       doc/probes/study.txt): rise ratio 0.965 at tt and 0.990 at ss, fall
-       ratio 0.323 and 0.273. The search comes with the loop.
+     - Fixed. ``make reference`` balanced every listed length on extracted
+       netlists and ran zo_majn_1's feasibility phase under each
+       (doc/traces/zo_inv_1.csv). zo_majn_1 became feasible under
+       Ln = 1.5 um (46.29 um^2) and Ln = 2.0 um (30.03 um^2, worst ratios
+       0.872 and 0.939 at tt, 0.896 and 0.870 at ss), and the reference is
+       Ln = 2.0 um with a 1 x 0.83 um pfet (8.758 um^2). The lengths 0.15 to
+       1.0 um ended on the latch-up rules before the rule was met. The
+       committed zo_majn_1 keeps its start sizes until the descent exists
+       (``cell:zo_majn_1``).
    * - P1
      - The first generator cannot draw the cells that the rule needs
      - Section 6 of the plan: series strings, poly columns, inner stages
@@ -568,7 +582,10 @@ in this build are listed in the following table.
      - The cost and the kit comparison leave out the input capacitance
      - The cost counts a zo_inv_1 before each input.
      - The cost's unit test and the compare bench.
-     - Open (``loop:descent``, ``bench:compare``).
+     - Fixed in the cost: ``search-cost-1`` ranks an inverter with 20 fF
+       more input capacitance above the same inverter in both orders, and
+       ``search-cost-2`` holds the extra energy to C V^2 / 2 within 10%.
+       The compare bench is open (``bench:compare``).
    * - C2
      - Searching every cell in each CI run breaks the CI limit
      - CI replays every decision and searches one small cell.
@@ -631,7 +648,9 @@ in this build are listed in the following table.
        slower in delay and 22.8% in transition for zo_majn_1 at tt, and up
        to 16.4% and 19.9% for zo_inv_1. signoff's arcs check compares every
        Liberty table with its own run of the rc netlist within 5%, and
-       Liberty written from the c netlists failed it (section 6.5).
+       Liberty written from the c netlists failed it (section 6.5). The
+       sizing loop simulates the rc netlist that ``signoff extract`` writes
+       in each candidate's run folder (doc/sizing.rst).
      - Fixed.
 
 
@@ -967,9 +986,10 @@ table.
      - At 39.56 um its n and p diffusion lie more than 15 um from the taps
        that signoff's drc places beside the cell (LU.2, LU.3).
      - medium
-     - Not fixed. The plan gives no cell a tap of its own, so sizes this wide
-       cannot be a library cell; the loop must keep cells within the tap
-       spacing. The case still draws and passes lvs.
+     - Not fixed in the generator. The plan gives no cell a tap of its own,
+       so sizes this wide cannot be a library cell, and the loop's
+       feasibility phase stops at the first step that breaks the rules
+       (section 9, L8). The case still draws and passes lvs.
      - The drc run recorded in doc/layout.rst, section 9.
    * - W5
      - A string of fingers of two widths cannot be drawn
@@ -979,3 +999,203 @@ table.
      - Refused with the net named.
      - tests/order.test (``order-strings-widths``), tests/draw.test
        (``draw-refuse-widths``).
+
+
+9. Found while building the sizing loop
+=======================================
+
+Building the first half of the sizing loop (doc/sizing.rst) and running the
+reference search found the faults listed in the following table. Figures
+come from the run folders of ``make reference`` and from the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 20 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Sleep states inside the transient slow it several times over
+     - The first fixed-point transient of the fo4 deck of zo_majn_1 took
+       6.5 s alone and 7.3 to 13.6 s with one static copy of the cell in one
+       sleep state, whose floating inner nodes cost Newton iterations at
+       every time point.
+     - medium
+     - The sleep states are a second circuit, sourced by the same ngspice
+       process after the transient and solved as operating points with the
+       common options.
+     - ``search-cost-1`` (equal sleep figures for cells that differ only in
+       input capacitance), and every full evaluation of the reference
+       search.
+   * - L2
+     - A converged operating point is read as a failure
+     - ngspice printed "Dynamic gmin stepping failed" and then "True gmin
+       stepping completed" for the sleep states of zo_majn_1 at
+       3 x 0.83 and 5 x 0.83 um pull-ups, and the strict check rejected the
+       candidate.
+     - medium
+     - A failed stepping is trouble only when no later line says that a
+       stepping completed.
+     - tests/spice.test (``spice-2.8``, and ``spice-2.9`` with no completion
+       and with the completion before the failure).
+   * - L3
+     - The balance bisection asks for widths that the generator refuses
+     - Bisection on the 0.005 um grid asked for 2 x 0.625 um at Ln 1.5 um
+       and Ln 0.75 um, and the generator refuses an odd multiple of
+       0.005 um (gencell draws it 0.005 um wider), so both lengths failed.
+     - high
+     - The finger width is bisected in 0.01 um steps.
+     - tests/reference.test (``reference-balance-1``, every asked width).
+   * - L4
+     - A level measured at the transient's last point fails
+     - The ss run of the Ln 0.15 um reference stopped with "measure level_2
+       find(AT): out of interval", because the stop time and the measure's
+       time were the same sum computed twice.
+     - medium
+     - The transient runs one time step past the window's end (this changes
+       signoff's fo4 bench too).
+     - The ss runs of every balanced reference in the reference search, and
+       tests/bench.test.
+   * - L5
+     - The generator leaves a met1 notch at some inverters' output
+     - zo_inv_1 with Ln 0.35 um and 4 x 0.83 um pull-ups, the balanced
+       candidate at that length, failed m1.2 in KLayout and met1.2 in
+       Magic: Y's crossing stood 0.07 um from its own n mcon above the thin
+       n track. Of 48 inverters (Ln 0.15 to 2.0 um, 1 to 6 pfet fingers of
+       0.83 um), 4 failed this way.
+     - high
+     - The n track is drawn full height between a crossing and an own n
+       mcon closer than the met1 spacing. The 44 clean inverters drew
+       byte-identical before and after.
+     - ``search-drc-1`` (signoff's drc on that inverter) in
+       tests/search.test, and signoff's drc on every balanced reference.
+   * - L6
+     - Transients of larger extracted cells stall at abstol 1e-15
+     - The quick transient of zo_majn_1 with 5 and 6 fingers per group
+       reached 80 ps of 9.5 ns in 200 s with abstol 1e-15 (also with klu,
+       gear or trtol 50), and finished in 22 s with abstol 1e-12. The
+       review (section 10, M2) traced it to a 5.9 mohm resistor on Y, not to
+       the supply mesh's large resistors.
+     - high
+     - The loop's transients run with abstol 1e-12 and gmin 1e-16. This
+       changes section 4 of the plan, so it was reviewed first (section 10).
+     - Section 10, and the reference search's run times.
+   * - L7
+     - The 11-finger threshold differs from its pre-layout netlist by more
+       than 1 mV
+     - zo_inv_1 with an 0.42/0.15 um nfet and 11 x 0.79 um pfets switches
+       at 0.92502 V on its CDL and at 0.92612 V on its rc netlist at tt,
+       1.108 mV apart. With every extracted resistor at 1 mohm the two
+       agree exactly, so the wire resistance makes the gap.
+     - low
+     - Not fixed. The test stays as it is.
+     - ``threshold-1.2`` in tests/threshold.test, a listed miss.
+   * - L8
+     - Hopeless lengths ran on to 20 steps of ever larger cells
+     - Under the Ln 0.5 um reference zo_majn_1's rise ratio levelled off
+       near 2.15 while each step added a finger to every group, and one
+       quick transient took 126 s at the sixth step.
+     - medium
+     - Every step of the feasibility phase is checked by signoff's drc, as
+       the plan asks before a step is accepted, so a cell grown past the
+       taps' reach (LU.2, LU.3, found at 32.7 um) ends the phase there.
+     - The reference trace: the lengths 0.15 to 1.0 um end on LU.2 and LU.3.
+
+
+10. Review of the loop's evaluation settings
+============================================
+
+Three settings of the evaluation depart from section 4 of the plan: the
+loop's transients at abstol 1e-12, a quick screen before the bench's own
+settings, and the sleep states as a second circuit. One reviewer with only
+the plan, the review record and the code reviewed them before the reference
+search was run for this build, worked cases with ngspice at tt and ss on
+extracted candidates, and stopped at five faults. The decks are not
+committed. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 20 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The sleep states fail to converge at abstol 1e-15
+     - The committed start zo_majn_1 and a candidate with 3 x 0.83 and
+       2 x 0.83 um pull-ups failed dynamic gmin, true gmin and source
+       stepping in the sleep circuit, fell back to a transient operating
+       point and read -4.74e-7 A on VPWR against about 1e-13 A; the strict
+       check rejected the candidate, which would drop a reference length.
+     - high
+     - The sleep states are solved on a copy of the extracted netlist with
+       its wire resistors merged away, at the common options.
+     - ``search-sleep-start`` and ``search-sleep-wide`` in
+       tests/search.test, on both netlists (tests/cases/sleep), fail on any
+       stepping or transient operating point.
+   * - M2
+     - abstol 1e-12 in the loop only hides a milliohm resistor that signoff
+       and the characteriser still meet
+     - On the slow case, dropping the 18 resistors above 1e8 ohm left it
+       slow, and raising one 5.9 mohm resistor on Y to 0.1 ohm made it
+       finish at 1e-15. A smaller candidate with 3.2 mohm on Y took 216 s at
+       1e-15 and read its fall ratio 0.15% low (0.89984 against 0.90117 at
+       1e-12 and with the resistor raised). signoff's fo4 bench and the
+       characteriser keep 1e-15; the characteriser finished 40 of 588
+       transients of the slow case in 180 s.
+     - high
+     - Partly fixed. The loop keeps abstol 1e-12 for its transients, which
+       agreed with 1e-15 within 0.002% wherever 1e-15 ran. signoff's and the
+       characteriser's options are unchanged in this build, because both
+       committed cells run at 1e-15 in CI; the first cell that the descent
+       sizes past that must take the same options everywhere.
+     - The reference search's run times; the rest is open under
+       ``loop:descent``.
+   * - M3
+     - The quick setting is not conservative
+     - Per-arc ratios at the quick setting differed from the bench's
+       settings by -0.52% to +0.47% (2 x 0.83 rise_b_a1c0 0.6611 against
+       0.6580), mostly from the shorter hold, so a candidate that the bench
+       would pass could be grown once more.
+     - medium
+     - The quick setting rejects a stage only above 1.01 times its bound;
+       a ratio up to 1.01 goes on to the bench's settings, which decide.
+       Quick ratios are marked in the trace (``majn_setting``).
+     - ``cost-drive-3`` in tests/cost.test (1.0099 passes and 1.0101 fails
+       at a limit of 1.01).
+   * - M4
+     - The costliest deck runs before the corner that decides
+     - Near the bound ss decides most rise ratios (2.6 to 2.8% over tt). A
+       candidate that passed quick and full took 43 s before ss rejected
+       it, against 13.7 s with ss first.
+     - medium
+     - After quick, ss runs before full.
+     - The feasibility phase's rows in doc/traces/zo_inv_1_evaluations.csv.
+   * - M5
+     - Leakage read from rc netlists is round-off
+     - On the candidate of M1 at abstol 1e-12, state 1 read +7.9e-14 A on
+       VPWR against -5.11e-14 A with the resistors merged; one ulp of 1.8 V
+       across 3.2 mohm is about 1.2e-13 A. The worst state, dominated by
+       VPB, agreed within 0.01%.
+     - medium
+     - As M1: the merged netlist is used for every sleep state.
+     - ``search-sleep-2`` (the worst state on the merged netlist and on the
+       rc netlist at 1e-12 within 1%).
+
+The review found the transient settings sound where 1e-15 ran: zo_inv_1's
+fixed-point ramps agreed to six digits at tt and ss, drive ratios and 50%
+delays within 0.0001% and energies within 0.002%, and the cost's driven
+inputs moved the drive ratios by under 0.001%. The sleep circuit's own
+option line takes effect, and where it converged it read the same as static
+copies in the transient (5.68874e-12 A against 5.68896e-12 A). It also noted
+that ``zonal::spice::trouble`` can excuse a failed stepping in the main
+circuit by a completion that the sleep circuit prints later, because the
+two streams of ngspice are read one after the other; that is not fixed, and
+no test shows it.

@@ -179,7 +179,10 @@ only in the n band, 0.23 um tall at its mcons and 0.14 um tall between them,
 level with their bottom. A net with contacts in both bands joins its n
 contacts on that track where it is free and crosses the channel in one met1
 vertical, placed at one of its own contacts where it can, else at the free
-place nearest to its n contacts. Where the track is taken, the net rises
+place nearest to its n contacts. Where that vertical stands less than
+0.14 um from one of the net's own n mcons, the track is drawn at full height
+between them, because the thin part would leave a notch narrower than met1.2
+allows. Where the track is taken, the net rises
 from each n contact instead: an mcon at 0.775 um, 0.14 um above the track's
 thin part and 0.14 um under the via stacks, lands it, and the landing may
 step sideways to a vertical that clears them. Every vertical ends on the p

@@ -39,13 +39,17 @@ proc zonal::bench::deck {name cells args} {
 proc zonal::bench::Options {words} {
     variable iterations
     variable start
-    set options [dict create -iterations $iterations -start $start -detail 0]
+    variable hold
+    variable steps
+    set options [dict create -iterations $iterations -start $start -detail 0 -cost 0 \
+        -ramps {} -hold $hold -steps $steps]
     if {[llength $words] % 2 != 0} {
         error "option [lindex $words end] has no value"
     }
     foreach {option value} $words {
         if {![dict exists $options $option]} {
-            error "unknown option \"$option\": should be -iterations, -start or -detail"
+            error "unknown option \"$option\": should be -iterations, -start, -detail,\
+                   -cost, -ramps, -hold or -steps"
         }
         dict set options $option $value
     }
@@ -58,17 +62,33 @@ proc zonal::bench::Options {words} {
     if {![string is double -strict $first] || $first <= 0} {
         error "-start $first is not a positive time"
     }
-    if {![string is boolean -strict [dict get $options -detail]]} {
-        error "-detail [dict get $options -detail] is not a boolean"
+    set ramps [dict get $options -ramps]
+    if {[llength $ramps] != 0 && ([llength $ramps] != 2
+            || [lsearch -not [lmap time $ramps {expr {[string is double -strict $time] && $time > 0}}] 1] >= 0)} {
+        error "-ramps {$ramps} is not a rise and a fall time"
+    }
+    set settled [dict get $options -hold]
+    if {![string is integer -strict $settled] || $settled < 2} {
+        error "-hold $settled is not a count of at least 2 ramps"
+    }
+    set count [dict get $options -steps]
+    if {![string is integer -strict $count] || $count < 10} {
+        error "-steps $count is not a count of at least 10 time steps"
+    }
+    foreach option {-detail -cost} {
+        if {![string is boolean -strict [dict get $options $option]]} {
+            error "$option [dict get $options $option] is not a boolean"
+        }
     }
     return $options
 }
 
 # Names that the fo4 deck prints for CELLS, in order; with DETAIL, every
-# node's own ratio too.
-proc zonal::bench::figures {cells {detail 0}} {
+# node's own ratio too, and with COST the figures of the sizing cost.
+proc zonal::bench::figures {cells {detail 0} {cost 0}} {
     set names {ramp_iterations ramp_rise_ps ramp_fall_ps}
     set details {}
+    set costs {}
     foreach topology $cells {
         set cell [dict get $topology name]
         lappend names voh_$cell vol_$cell rise_ratio_$cell fall_ratio_$cell
@@ -80,9 +100,46 @@ proc zonal::bench::figures {cells {detail 0}} {
                 }
             }
         }
+        lappend costs {*}[costNames $topology]
     }
     if {$detail} {
         lappend names {*}$details
+    }
+    if {$cost} {
+        lappend names {*}$costs
+    }
+    return $names
+}
+
+# Every stage transition that the fo4 deck times for CELL, each a dict of
+# name (as printed with -detail), edge, node and the vector's label.
+proc zonal::bench::edges {topology} {
+    set cell [dict get $topology name]
+    set nodes [concat [dict get $topology outputs] [stages $topology]]
+    set result {}
+    foreach vector [vectors $topology] {
+        foreach node [Moving $vector $nodes] {
+            foreach edge {rise fall} {
+                lappend result [dict create name [Detail $edge $cell $vector $node] \
+                    edge $edge node $node label [Label $vector]]
+            }
+        }
+    }
+    return $result
+}
+
+# Cost figures of CELL: the energy of each vector and the delay of each
+# output edge through an input driver.
+proc zonal::bench::costNames {topology} {
+    set cell [dict get $topology name]
+    set names {}
+    foreach vector [vectors $topology] {
+        lappend names [string tolower energy_${cell}_[Label $vector]]
+        foreach output [Moving $vector [dict get $topology outputs]] {
+            foreach edge {rise fall} {
+                lappend names [string tolower delay_${edge}_${cell}_[Label $vector]_$output]
+            }
+        }
     }
     return $names
 }
@@ -106,13 +163,14 @@ proc zonal::bench::judge {figures cell} {
     return $misses
 }
 
-# DECK made runnable outside signoff: models, options, temperature, the vdd
-# parameter and the cell netlists follow its title line.
-proc zonal::bench::standalone {deck models temperature vdd netlists} {
+# DECK made runnable outside signoff: models, options (SETTINGS, or the
+# common ones), temperature, the vdd parameter and the cell netlists follow
+# its title line.
+proc zonal::bench::standalone {deck models temperature vdd netlists {settings ""}} {
     set lines [split $deck \n]
     set title [regsub {^\*\s*} [lindex $lines 0] ""]
     set head [list \
-        [zonal::spice::header $title [file normalize $models] $temperature] \
+        [zonal::spice::header $title [file normalize $models] $temperature $settings] \
         ".param vdd = $vdd"]
     foreach netlist $netlists {
         lappend head [zonal::spice::netlist $netlist]
@@ -273,6 +331,10 @@ proc zonal::bench::Moving {vector nodes} {
 }
 
 proc zonal::bench::Detail {edge cell vector node} {
+    return [string tolower ${edge}_${cell}_[Label $vector]_$node]
+}
+
+proc zonal::bench::Label {vector} {
     set label [dict get $vector input]
     if {[dict size [dict get $vector side]] > 0} {
         append label _
@@ -280,7 +342,7 @@ proc zonal::bench::Detail {edge cell vector node} {
             append label $pin$value
         }
     }
-    return [string tolower ${edge}_${cell}_${label}_$node]
+    return [string tolower $label]
 }
 
 # ------------------------------------------------------------------------------
@@ -426,6 +488,7 @@ proc zonal::bench::Fo4 {cells options} {
     set bounds [list [list ref bound_y]]
     set measures {}
     set names {}
+    set costs {}
     foreach topology $cells {
         set cell [dict get $topology name]
         if {$cell in $names} {
@@ -433,9 +496,12 @@ proc zonal::bench::Fo4 {cells options} {
         }
         lappend names $cell
         lappend lines {*}[Cell $topology measures bounds]
+        if {[dict get $options -cost]} {
+            lappend lines {*}[Cost $topology costs]
+        }
     }
 
-    lappend lines {*}[Ruler Control] {*}[Control $names $measures $bounds $options] \
+    lappend lines {*}[Ruler Control] {*}[Control $names $measures $bounds $options $costs] \
         "" ".end"
     return [join $lines \n]\n
 }
@@ -572,6 +638,82 @@ proc zonal::bench::Cell {topology measuresName boundsName} {
     return $lines
 }
 
+# The cost's instances of CELL.  Each vector's switching input is driven
+# by a zo_inv_1 from the shared ramp, and the driver and the cell draw from
+# a supply of their own, so that the energy that the cell's input takes is
+# counted; delays run from the driver's input.  Control lines are appended
+# to the caller's list, with a line "print NAME" for every figure.
+proc zonal::bench::Cost {topology costsName} {
+    variable fanout
+    variable reference
+    upvar 1 $costsName costs
+
+    set cell [dict get $topology name]
+    set inputs [dict get $topology inputs]
+    set outputs [dict get $topology outputs]
+    set load [expr {$fanout * [dict get $topology drive]}]
+    set lines [Ruler "$cell cost: inputs through a driver"]
+    foreach vector [vectors $topology] {
+        set label [Label $vector]
+        set prefix [string tolower cost_${cell}_$label]
+        set input [dict get $vector input]
+        set side [dict get $vector side]
+        set ports {}
+        foreach pin $inputs {
+            if {$pin eq $input} {
+                lappend ports ${prefix}_in
+            } else {
+                lappend ports [expr {[dict get $side $pin] ? "vdd" : "0"}]
+            }
+        }
+        foreach pin $outputs {
+            lappend ports [string tolower ${prefix}_$pin]
+        }
+
+        set netlist [list \
+            "v${prefix} ${prefix}_vdd 0 {vdd}" \
+            "x${prefix}_driver ramp ${prefix}_in 0 0 ${prefix}_vdd ${prefix}_vdd $reference" \
+            "x$prefix [join $ports] 0 0 ${prefix}_vdd ${prefix}_vdd $cell"]
+        foreach pin $outputs {
+            set net [string tolower ${prefix}_$pin]
+            for {set j 1} {$j <= $load} {incr j} {
+                lappend netlist "x${net}_l$j $net ${net}_l$j 0 0 vload vload $reference"
+            }
+        }
+        lappend lines "" "* $input through a driver[expr {[dict size $side] ? " with [join [lmap {pin value} $side {string cat "$pin $value"}] {, }]" : ""}]" \
+            {*}[Align $netlist]
+
+        # The ramp rising switches the cell's input low, so the outputs go
+        # from their levels with the input high to those with it low.  Each
+        # settled state's own leakage is taken off the supply's charge.
+        set energy [string tolower energy_${cell}_$label]
+        lappend costs \
+            "meas tran ${prefix}_charge integ i(v$prefix) from=\$&start to=\$&end > /dev/null" \
+            "meas tran ${prefix}_high find i(v$prefix) at=\$&at_high > /dev/null" \
+            "meas tran ${prefix}_low find i(v$prefix) at=\$&end > /dev/null" \
+            "let $energy = -supply * (${prefix}_charge - ${prefix}_high * (rise_full + hold)\
+                - ${prefix}_low * (fall_full + hold)) / 2" \
+            "print $energy"
+        foreach output [Moving $vector $outputs] {
+            set net [string tolower ${prefix}_$output]
+            set first [expr {[dict get $vector before $output] ? "rise" : "fall"}]
+            set second [expr {$first eq "rise" ? "fall" : "rise"}]
+            set name [string tolower delay_${cell}_${label}_$output]
+            lappend costs \
+                "meas tran ${net}_$first trig v(ramp) val=\$&half rise=1\
+                    targ v($net) val=\$&half $first=1 > /dev/null" \
+                "meas tran ${net}_$second trig v(ramp) val=\$&half fall=1\
+                    targ v($net) val=\$&half $second=last > /dev/null" \
+                [string tolower "let delay_rise_${cell}_${label}_$output = ${net}_rise"] \
+                [string tolower "let delay_fall_${cell}_${label}_$output = ${net}_fall"]
+            foreach edge {rise fall} {
+                lappend costs [string tolower "print delay_${edge}_${cell}_${label}_$output"]
+            }
+        }
+    }
+    return $lines
+}
+
 # The reference driving a copy of NODE's fanout gates, one device per drawn
 # finger, and the node's wiring, both divided by the stage's drive multiple.
 proc zonal::bench::Replica {topology node fingers wiring} {
@@ -624,50 +766,69 @@ proc zonal::bench::Replica {topology node fingers wiring} {
 # Control section
 # ------------------------------------------------------------------------------
 
-proc zonal::bench::Control {cells measures bounds options} {
+proc zonal::bench::Control {cells measures bounds options {costs {}}} {
     variable tolerance
     set limit [dict get $options -iterations]
     set start [dict get $options -start]
 
-    set lines [list \
-        ".control" \
-        "set rise = $start" \
-        "set fall = $start" \
-        "set count = 0" \
-        "set converged = 0" \
-        "" \
-        "* fixed point of the ramps" \
-        "repeat $limit" \
-        "  let next = \$count + 1" \
-        "  set count = \"\$&next\"" \
-        {*}[Timing "  "] \
-        "  tran \$&step \$&end_ref 0 \$&step" \
-        {*}[Thresholds "  "] \
-        "  [Edge ref_rise ref_y rise]" \
-        "  [Edge ref_fall ref_y fall]" \
-        "  let rise_error = abs(ref_rise - \$rise) / \$rise" \
-        "  let fall_error = abs(ref_fall - \$fall) / \$fall" \
-        "  if rise_error <= $tolerance & fall_error <= $tolerance" \
-        "    set converged = 1" \
-        "    break" \
-        "  end" \
-        "  set rise = \"\$&ref_rise\"" \
-        "  set fall = \"\$&ref_fall\"" \
-        "end" \
-        "" \
+    set ramps [dict get $options -ramps]
+    set settled [dict get $options -hold]
+    set steps [dict get $options -steps]
+    if {[llength $ramps] == 2} {
+        # The ramps are given, so the reference's own window is left out.
+        lassign $ramps rise fall
+        set lines [list \
+            ".control" \
+            "set rise = $rise" \
+            "set fall = $fall" \
+            "set count = 0" \
+            "set converged = 1" \
+            ""]
+        set fixed 1
+    } else {
+        set lines [list \
+            ".control" \
+            "set rise = $start" \
+            "set fall = $start" \
+            "set count = 0" \
+            "set converged = 0" \
+            "" \
+            "* fixed point of the ramps" \
+            "repeat $limit" \
+            "  let next = \$count + 1" \
+            "  set count = \"\$&next\"" \
+            {*}[Timing "  " $settled 0 $steps] \
+            "  tran \$&step \$&end_ref 0 \$&step" \
+            {*}[Thresholds "  "] \
+            "  [Edge ref_rise ref_y rise]" \
+            "  [Edge ref_fall ref_y fall]" \
+            "  let rise_error = abs(ref_rise - \$rise) / \$rise" \
+            "  let fall_error = abs(ref_fall - \$fall) / \$fall" \
+            "  if rise_error <= $tolerance & fall_error <= $tolerance" \
+            "    set converged = 1" \
+            "    break" \
+            "  end" \
+            "  set rise = \"\$&ref_rise\"" \
+            "  set fall = \"\$&ref_fall\"" \
+            "end" \
+            ""]
+        set fixed 0
+    }
+    lappend lines \
         "if \$converged = 0" \
         "  echo \"error: the input ramps did not converge in $limit iterations\"" \
         "else" \
         "  * every cell" \
-        {*}[Timing "  "] \
-        "  tran \$&step \$&end 0 \$&step" \
+        {*}[Timing "  " $settled $fixed $steps] \
+        "  let stop = end + step" \
+        "  tran \$&step \$&stop 0 \$&step" \
         {*}[Thresholds "  "] \
         "  let at_high = start + rise_full + hold" \
         "  let ramp_iterations = \$count" \
         "  let ramp_rise_ps = \$rise * 1e12" \
         "  let ramp_fall_ps = \$fall * 1e12" \
         "" \
-        "  * bounds"]
+        "  * bounds"
     foreach bound $bounds {
         lassign $bound name probe
         foreach edge {rise fall} {
@@ -707,12 +868,25 @@ proc zonal::bench::Control {cells measures bounds options} {
             "  let vol_$cell = low_$cell / supply"
     }
 
+    set printed {}
+    if {[llength $costs] > 0} {
+        lappend lines "" "  * cost figures" "  let half = 0.5 * supply"
+        foreach line $costs {
+            if {[string match "print *" $line]} {
+                lappend printed [lindex $line 1]
+            } else {
+                lappend lines "  $line"
+            }
+        }
+    }
+
     set names [concat {ramp_iterations ramp_rise_ps ramp_fall_ps} [concat {*}[lmap cell $cells {
         list voh_$cell vol_$cell rise_ratio_$cell fall_ratio_$cell
     }]]]
     if {[dict get $options -detail]} {
         lappend names {*}$details
     }
+    lappend names {*}$printed
     lappend lines "" "  * figures"
     foreach line [split [zonal::spice::report $names] \n] {
         lappend lines "  $line"
@@ -722,11 +896,11 @@ proc zonal::bench::Control {cells measures bounds options} {
 }
 
 # Window times from the ramps: the reference switches first, every cell
-# after end_ref, and each level is held for a number of full ramps.
-proc zonal::bench::Timing {indent} {
+# after end_ref, and each level is held for HOLD full ramps.  With FIXED
+# ramps the cells switch from the start.  STEPS time steps span the shortest
+# full ramp.
+proc zonal::bench::Timing {indent hold fixed steps} {
     variable settle
-    variable hold
-    variable steps
     set lines {
         "let rise_full = $rise / 0.6"
         "let fall_full = $fall / 0.6"
@@ -740,12 +914,13 @@ proc zonal::bench::Timing {indent} {
         "let hold = HOLD * longest"
         "let step = shortest / STEPS"
         "let end_ref = longest + 2 * hold_ref + rise_full + fall_full"
-        "let start = end_ref"
+        "let start = FIRST"
         "let end = start + 2 * hold + rise_full + fall_full"
         "alter @vunit_ref[pulse] = [ 0 1 $&longest $&rise_full $&fall_full $&hold_ref 1 ]"
         "alter @vunit[pulse] = [ 0 1 $&start $&rise_full $&fall_full $&hold 1 ]"
     }
-    set values [list SETTLE $settle HOLD $hold STEPS $steps]
+    set values [list SETTLE $settle HOLD $hold STEPS $steps \
+        FIRST [expr {$fixed ? "longest" : "end_ref"}]]
     return [lmap line $lines {string cat $indent [string map $values $line]}]
 }
 

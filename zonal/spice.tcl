@@ -19,12 +19,15 @@ namespace eval zonal::spice {
 
 # The first lines of every deck.  No rshunt is ever set: 1e12 ohm on each
 # node would add 1.8 pA at 1.8 V, against cell leakage of 0.1 to 10 pA.
-proc zonal::spice::header {title models temperature} {
+proc zonal::spice::header {title models temperature {settings ""}} {
     variable options
+    if {$settings eq ""} {
+        set settings $options
+    }
     return [join [list \
         "* $title" \
         ".include $models" \
-        ".option $options" \
+        ".option $settings" \
         ".temp $temperature"] \n]
 }
 
@@ -73,10 +76,10 @@ proc zonal::spice::run {folder deck} {
     set output [expr {[file exists $out] ? [Read $out] : ""}]
     set errors [expr {[file exists $err] ? [Read $err] : ""}]
     if {$status} {
-        error "ngspice failed in $folder: [Trouble "$errors\n$output" $message]"
+        error "ngspice failed in $folder: [trouble "$errors\n$output" $message]"
     }
 
-    set trouble [Trouble "$errors\n$output" ""]
+    set trouble [trouble "$errors\n$output" ""]
     if {$trouble ne ""} {
         error "ngspice failed in $folder: $trouble"
     }
@@ -123,10 +126,19 @@ proc zonal::spice::Windows {deck} {
     }
 }
 
-# The first line that says a run went wrong, or FALLBACK.
-proc zonal::spice::Trouble {text fallback} {
-    foreach line [split $text \n] {
+# The first line that says a run went wrong, or FALLBACK.  A failed gmin
+# or source stepping is ngspice falling back to the next method, so it is
+# trouble only when no later line says that a stepping completed.
+proc zonal::spice::trouble {text fallback} {
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        incr index
         if {[regexp -nocase {^\s*error\M|timestep too small|simulation\(s\) aborted|singular matrix|could not find a valid modelname|unknown subckt|no such vector|failed!?\s*$} $line]} {
+            if {[regexp -nocase {stepping failed\s*$} $line]
+                    && [lsearch -regexp [lrange $lines $index end] {(?i)stepping completed\s*$}] >= 0} {
+                continue
+            }
             return [string trim $line]
         }
     }

@@ -3,105 +3,108 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1260 1842 1628 1852
-rect -1298 -999 1666 1842
-rect -1260 -1308 1628 -999
+rect -1260 1842 1904 1852
+rect -1298 -999 1942 1842
+rect -1260 -1308 1904 -999
 << nwell >>
-rect -38 261 406 582
+rect -38 261 682 582
 << pwell >>
-rect 0 0 368 203
+rect 0 0 644 203
 << ndiff >>
-rect 28 55 334 139
+rect 27 55 533 139
 << pdiff >>
-rect 27 369 335 489
+rect 212 323 348 489
 << poly >>
-rect 80 265 110 343
-rect 166 265 196 343
-rect 252 265 282 343
-rect 80 249 282 265
-rect 80 215 121 249
-rect 155 215 282 249
-rect 80 199 282 215
-rect 81 165 281 199
+rect 265 265 295 297
+rect 80 249 480 265
+rect 80 215 263 249
+rect 297 215 480 249
+rect 80 165 480 215
 << polycont >>
-rect 121 215 155 249
+rect 263 215 297 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
-rect 339 527 368 561
-rect 35 358 69 493
-rect 121 365 155 527
-rect 207 358 241 493
-rect 293 365 327 527
-rect 105 215 121 249
-rect 155 215 171 249
-rect 29 116 70 143
-rect 29 82 36 116
-rect 29 51 70 82
-rect 292 17 326 143
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 644 561
+rect 220 358 254 493
+rect 220 319 254 324
+rect 306 319 340 527
+rect 247 215 263 249
+rect 297 215 339 249
+rect 29 116 69 143
+rect 29 82 35 116
+rect 29 51 69 82
+rect 491 17 525 143
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
-rect 339 -17 368 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 644 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
-rect 35 324 69 358
-rect 207 324 241 358
-rect 36 82 70 116
+rect 397 527 431 561
+rect 489 527 523 561
+rect 581 527 615 561
+rect 220 324 254 358
+rect 35 82 69 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
 << metal1 >>
-rect 0 561 368 592
+rect 0 561 644 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
-rect 339 527 368 561
-rect 0 496 368 527
-rect 23 358 253 364
-rect 23 324 35 358
-rect 69 324 207 358
-rect 241 324 253 358
-rect 23 318 253 324
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 644 561
+rect 0 496 644 527
+rect 23 358 266 364
+rect 23 324 220 358
+rect 254 324 266 358
+rect 23 318 266 324
 rect 29 122 75 318
-rect 24 116 82 122
-rect 24 104 36 116
-rect 23 82 36 104
-rect 70 82 82 116
-rect 23 76 82 82
-rect 0 17 368 48
+rect 23 116 81 122
+rect 23 82 35 116
+rect 69 82 81 116
+rect 23 76 81 82
+rect 0 17 644 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
-rect 339 -17 368 17
-rect 0 -48 368 -17
-use sky130_fd_pr__nfet_01v8_45VFEV  MN_1
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 644 17
+rect 0 -48 644 -17
+use sky130_fd_pr__nfet_01v8_55HZYR  MN_1
 timestamp 1
-transform 1 0 181 0 1 97
-box -153 -68 153 68
-use sky130_fd_pr__pfet_01v8_hvt_T4LCSW  MP_1
+transform 1 0 280 0 1 97
+box -253 -68 253 68
+use sky130_fd_pr__pfet_01v8_hvt_V7THWA  MP_1
 timestamp 1
-transform 1 0 95 0 1 429
-box -104 -122 104 122
-use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP_2
-timestamp 1
-transform 1 0 208 0 1 429
-box -78 -122 77 122
-use sky130_fd_pr__pfet_01v8_hvt_DSCFY2  MP_3
-timestamp 1
-transform 1 0 294 0 1 429
-box -78 -122 77 122
+transform 1 0 280 0 1 406
+box -104 -145 104 145
 << labels >>
-flabel locali 121 215 155 249 0 FreeSans 0 0 0 0 A
+flabel locali 305 215 339 249 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
 flabel locali 29 80 63 114 0 FreeSans 0 0 0 0 Y
 port 2 nsew signal output
@@ -114,13 +117,13 @@ port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 0 0 0 0 VPWR
 port 6 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 368 544
+string FIXED_BBOX 0 0 644 544
 string generator zonal draw, from cells/zo_inv_1.tcl and its sizing decision
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 368 544
-string MASKHINTS_NSDM 0 -38 368 203
-string MASKHINTS_PSDM 0 271 368 582
-string MASKHINTS_STDCELL 0 0 368 544
+string MASKHINTS_HVTP 0 250 644 544
+string MASKHINTS_NSDM 0 -38 644 203
+string MASKHINTS_PSDM 0 271 644 582
+string MASKHINTS_STDCELL 0 0 644 544
 << end >>

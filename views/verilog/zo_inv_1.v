@@ -23,7 +23,7 @@ module zo_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.125175, 0.283868);
+        (A => Y) = (0.205129, 0.524472);
     endspecify
 
 endmodule

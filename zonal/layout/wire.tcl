@@ -358,6 +358,17 @@ proc zonal::layout::draw_wires {plan strips t verticals} {
             if {[dict get $crosses $net mode] eq "track"} {
                 paint_box metal1 [expr {$x - $m1_half}] [expr {$n_y - $m1_half}] \
                     [expr {$x + $m1_half}] [expr {$p_y + $m1_half}]
+
+                # A vertical closer than the met1 spacing to one of its own
+                # n mcons would leave a notch above the thin track, so the
+                # track is drawn full height between the two.
+                foreach contact [dict get $crosses $net xs] {
+                    set gap [expr {abs($contact - $x) - $m1_half - $m1_end}]
+                    if {$gap > 0 && $gap < $m1_space} {
+                        paint_box metal1 [expr {min($x, $contact)}] [expr {$n_y - $m1_half}] \
+                            [expr {max($x, $contact)}] [expr {$n_y + $m1_half}]
+                    }
+                }
                 continue
             }
             strip_li [dict get $by_x n,$x] [expr {$landing - $cut / 2}] [expr {$landing + $cut / 2}]

@@ -14,7 +14,11 @@ if {[catch {
 
     set cell     $env(ZONAL_CELL)
     set template [zonal::config::template [file join $root config template.tcl]]
-    set topology [zonal::topology::read [file join $root cells $cell.tcl] $template]
+    set cells [file join $root cells]
+    if {[info exists env(ZONAL_CELLS)]} {
+        set cells $env(ZONAL_CELLS)
+    }
+    set topology [zonal::topology::read [file join $cells $cell.tcl] $template]
     set decision [zonal::decision::read $env(ZONAL_DECISION)]
     zonal::decision::check $decision $topology $template
 

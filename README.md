@@ -1,6 +1,6 @@
 # zonal-sizer
 
-zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, one call per finger, with series stacks as interleaved strings and one straight poly column per gate, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are meant to be chosen on the same extracted netlist, so that diffusion and li1 parasitics are measured rather than guessed; that sizing loop is not built yet, and the present decisions are the topologies' start sizes.
+zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, one call per finger, with series stacks as interleaved strings and one straight poly column per gate, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are chosen on the same extracted netlist, so that diffusion and li1 parasitics are measured rather than guessed. The first half of that sizing loop is built: the evaluation of a candidate, its invariants and cost, the feasibility phase and the search for the reference inverter (`doc/sizing.rst`). zo_inv_1's committed decision is the reference that the search chose. zo_majn_1 stays at its topology's start sizes until the descent over the cost is built, and the trace records its first feasible size under each listed reference.
 
 ## Commands
 
@@ -8,8 +8,10 @@ Two commands do all set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: writes the sizing decisions into `build/sizing/`, draws every cell's views under `build/views/`, writes the model subsets under `build/models/`, extracts every cell into `build/extracted/`, characterises it into `build/views/lib/CORNER/` and writes the fo4 bench `build/benches/fo4.sp` |
+| `make` | The main job: takes the committed sizing decisions into `build/sizing/`, draws every cell's views under `build/views/`, writes the model subsets under `build/models/`, extracts every cell into `build/extracted/`, characterises it into `build/views/lib/CORNER/` and writes the fo4 bench `build/benches/fo4.sp` |
 | `make test` | Runs the main job if needed, the unit tests (`tclsh tests/all.tcl`, closing with `N passed, N failed`), then `signoff run signoff/zonal.toml` |
+
+`make reference` is the search itself and runs outside the main job: it balances zo_inv_1 at every listed nfet length and runs zo_majn_1's feasibility phase under each, one length a job (`JOBS=N`, default all cores), and writes zo_inv_1's decision into `build/sizing/` and the traces into `build/size/zo_inv_1/`. It prints its evaluations and wall time (112 evaluations in 677 s on 2 cores for the committed trace). `make update-views` then commits the decision and the traces (`doc/traces/`). The main job never searches.
 
 `make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. Its Verilog repeats path delays from the committed typical Liberty (`views/lib/tt/`), so a new cell stops `make views` after its drawn views are built, until `make liberty benches` and `make update-views` have committed its first Liberty. `make liberty` writes the model subsets and extracts every cell first. `make update-views` copies the built decisions, views, Liberty and fo4 bench over the committed ones, whole folders at a time, then writes the Verilog again from the Liberty just copied and copies it too. It is run before a commit.
 
@@ -17,7 +19,7 @@ The corners are in `config/corners.tcl` (tt at 1.8 V and 25 C, ss at 1.6 V and 1
 
 ## Tools
 
-The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up under `$PDK_ROOT`, Netgen, ngspice, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys and the sign-off command `signoff`. `bin/setup`, which `make` runs first, installs the Debian packages (tcl, make, git) where they are missing and stops with a message when a tool that comes with the machine is missing. No package is substituted.
+The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up under `$PDK_ROOT`, Netgen, ngspice, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys and the sign-off command `signoff`, which the project needs for its checks and which the sizing loop also calls to extract and check every candidate. `bin/setup`, which `make` runs first, installs the Debian packages (tcl, make, git) where they are missing and stops with a message when a tool that comes with the machine is missing. No package is substituted.
 
 `signoff` judges what the flow has built; the project builds nothing of its own to stand in for its checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of open items, which `.ci/run` prints.
 
@@ -28,11 +30,11 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 | `cells/` | topology files, read by a safe interpreter |
 | `config/` | row template, cost weights, corners and characterisation tables |
 | `zonal/` | the Tcl packages, the layout generator's steps under `zonal/layout/` and the Magic batch scripts under `zonal/magic/` |
-| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`, `models`, `liberty`, `bench`) and `setup` |
+| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`, `models`, `liberty`, `bench`, `lengths`, `balance`, `reference`) and `setup` |
 | `benches/` | the fo4 bench (generated), the threshold and off-nfet benches, and the input-energy study |
 | `views/` | committed sizing decisions, views and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design notes, the design review record and the band probe |
+| `doc/` | design notes, the design review record, the probes and the sizing traces (`doc/traces/`) |
 | `tests/` | tcltest files, the runner `tests/all.tcl`, known misses in `tests/misses.txt`, inputs under `tests/cases/` |
 
-The row geometry, the widest finger of each diffusion band and the reasons behind them are in `config/template.tcl`; the generator's rules are described in `doc/layout.rst`.
+The row geometry, the widest finger of each diffusion band and the reasons behind them are in `config/template.tcl`; the generator's rules are described in `doc/layout.rst` and the sizing loop in `doc/sizing.rst`.
