@@ -1082,7 +1082,7 @@ come from the run folders of ``make reference`` and from the tests named.
        the supply mesh's large resistors.
      - high
      - The loop's transients run with abstol 1e-12 and gmin 1e-16. This
-       changes section 4 of the plan, so it was reviewed first (section 10).
+       changes section 4 of the plan, so it went through the design review of section 10 first.
      - Section 10, and the reference search's run times.
    * - L7
      - The 11-finger threshold differs from its pre-layout netlist by more
@@ -1111,10 +1111,11 @@ come from the run folders of ``make reference`` and from the tests named.
 
 Three settings of the evaluation depart from section 4 of the plan: the
 loop's transients at abstol 1e-12, a quick screen before the bench's own
-settings, and the sleep states as a second circuit. One reviewer with only
-the plan, the review record and the code reviewed them before the reference
-search was run for this build, worked cases with ngspice at tt and ss on
-extracted candidates, and stopped at five faults. The decks are not
+settings, and the sleep states as a second circuit. A design review given
+only the plan, the review record and the code examined them before the
+reference search was run for this build, worked cases with ngspice at tt and
+ss on extracted candidates, and stopped at five faults. The fixes below came
+after it and were not put back to it. The decks are not
 committed. The findings are listed in the following table.
 
 .. list-table::

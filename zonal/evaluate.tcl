@@ -256,7 +256,7 @@ proc zonal::evaluate::Sleep {folder topology models corner netlist} {
     set cell [dict get $topology name]
     file mkdir $folder
     set merged [file join $folder sleep_$cell.spice]
-    Write $merged [merge [Read $netlist] $cell]
+    Write $merged [merge [zonal::bench::Read $netlist "extracted netlist"] $cell]
     set lines [list [zonal::spice::header "$cell sleep states" [file normalize $models] \
         [dict get $corner temp]] [zonal::spice::netlist $merged]]
     set k 0
@@ -351,7 +351,7 @@ proc zonal::evaluate::merge {text cell} {
         error "the netlist holds no subcircuit $cell"
     }
     foreach port $ports {
-        set root [Root $parent $port]
+        set root [zonal::bench::Root $parent $port]
         if {$root ne $port} {
             error "ports $port and $root of $cell are joined by wire resistors"
         }
@@ -369,13 +369,13 @@ proc zonal::evaluate::merge {text cell} {
         } elseif {$inside && [string match r* $first]} {
             continue
         } elseif {$inside && [string match c* $first]} {
-            set ends [lmap net [lrange $words 1 2] {Root $parent $net}]
+            set ends [lmap net [lrange $words 1 2] {zonal::bench::Root $parent $net}]
             if {[lindex $ends 0] eq [lindex $ends 1]} continue
             set line [join [concat [lindex $words 0] $ends [lrange $words 3 end]]]
         } elseif {$inside && [string match x* $first]} {
             set last [expr {[lsearch -glob [lrange $words 1 end] *=*]}]
             set model [expr {$last < 0 ? [llength $words] - 1 : $last}]
-            set nets [lmap net [lrange $words 1 [expr {$model - 1}]] {Root $parent $net}]
+            set nets [lmap net [lrange $words 1 [expr {$model - 1}]] {zonal::bench::Root $parent $net}]
             set line [join [concat [lindex $words 0] $nets [lrange $words $model end]]]
         }
         lappend out $line
@@ -383,28 +383,14 @@ proc zonal::evaluate::merge {text cell} {
     return [join $out \n]
 }
 
-proc zonal::evaluate::Root {parent net} {
-    while {[dict exists $parent $net]} {
-        set net [dict get $parent $net]
-    }
-    return $net
-}
-
 # Joins the groups of FIRST and SECOND; a port stays the group's name.
 proc zonal::evaluate::Join {parentName first second ports} {
     upvar 1 $parentName parent
-    set first [Root $parent $first]
-    set second [Root $parent $second]
+    set first [zonal::bench::Root $parent $first]
+    set second [zonal::bench::Root $parent $second]
     if {$first eq $second} return
     if {$second in $ports && $first ni $ports} {
         lassign [list $second $first] first second
     }
     dict set parent $second $first
-}
-
-proc zonal::evaluate::Read {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
