@@ -1038,10 +1038,14 @@ come from the run folders of ``make reference`` and from the tests named.
        3 x 0.83 and 5 x 0.83 um pull-ups, and the strict check rejected the
        candidate.
      - medium
-     - A failed stepping is trouble only when no later line says that a
-       stepping completed.
-     - tests/spice.test (``spice-2.8``, and ``spice-2.9`` with no completion
-       and with the completion before the failure).
+     - First the check excused a failed stepping that a later one
+       completed; the review (section 10) found that this could excuse one
+       circuit by the other's output. The cause is fixed instead by M1: the
+       sleep states converge on the merged netlist, no run of the final
+       reference search printed a stepping, and the check again takes any
+       failed stepping as a failure.
+     - tests/spice.test (``spice-2.8``), and ``search-sleep-start`` and
+       ``search-sleep-wide`` in tests/search.test.
    * - L3
      - The balance bisection asks for widths that the generator refuses
      - Bisection on the 0.005 um grid asked for 2 x 0.625 um at Ln 1.5 um
@@ -1196,7 +1200,7 @@ delays within 0.0001% and energies within 0.002%, and the cost's driven
 inputs moved the drive ratios by under 0.001%. The sleep circuit's own
 option line takes effect, and where it converged it read the same as static
 copies in the transient (5.68874e-12 A against 5.68896e-12 A). It also noted
-that ``zonal::spice::trouble`` can excuse a failed stepping in the main
-circuit by a completion that the sleep circuit prints later, because the
-two streams of ngspice are read one after the other; that is not fixed, and
-no test shows it.
+that ``zonal::spice::trouble`` could excuse a failed stepping in the main
+circuit by a completion that the sleep circuit printed later, because the two
+streams of ngspice are read one after the other. The excuse was taken out
+once M1 made the sleep states converge (L2).

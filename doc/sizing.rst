@@ -87,9 +87,8 @@ copies of the cell inside the transient had also made it several times
 slower (L1).
 
 Measures are parsed strictly: a measure that is missing, printed twice, not
-asked for or not a number fails the candidate with the reason in the trace. A
-failed gmin or source stepping that a later stepping completes is read as a
-converged operating point, and one that nothing completes as a failure.
+asked for or not a number fails the candidate with the reason in the trace,
+and so does any error line of ngspice or a failed gmin or source stepping.
 
 3. Invariants and cost
 ======================

@@ -118,19 +118,14 @@ test spice-2.7 {a word is no SPICE number} -body {
     zonal::spice::value end
 } -returnCodes error -result {"end" is not a number}
 
-test spice-2.8 {a failed gmin stepping that a later stepping completes is no trouble} -body {
-    zonal::spice::trouble "Note: Starting dynamic gmin stepping
+test spice-2.8 {a failed gmin stepping is trouble, even where a later stepping completes} -body {
+    list [zonal::spice::trouble "Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
 Note: Starting true gmin stepping
-Note: True gmin stepping completed" ""
-} -result {}
-
-test spice-2.9 {a failed stepping that nothing completes is trouble} -body {
-    list [zonal::spice::trouble "Warning: Dynamic gmin stepping failed
+Note: True gmin stepping completed" ""] \
+        [zonal::spice::trouble "Warning: Dynamic gmin stepping failed
 Note: Starting source stepping
-Warning: source stepping failed" ""] \
-        [zonal::spice::trouble "Note: True gmin stepping completed
-Warning: Dynamic gmin stepping failed" ""]
+Warning: source stepping failed" ""]
 } -result {{Warning: Dynamic gmin stepping failed} {Warning: Dynamic gmin stepping failed}}
 
 test spice-2.5 {a window that ends at the stop runs} -body {

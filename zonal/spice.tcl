@@ -126,19 +126,10 @@ proc zonal::spice::Windows {deck} {
     }
 }
 
-# The first line that says a run went wrong, or FALLBACK.  A failed gmin
-# or source stepping is ngspice falling back to the next method, so it is
-# trouble only when no later line says that a stepping completed.
+# The first line that says a run went wrong, or FALLBACK.
 proc zonal::spice::trouble {text fallback} {
-    set lines [split $text \n]
-    set index 0
-    foreach line $lines {
-        incr index
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M|timestep too small|simulation\(s\) aborted|singular matrix|could not find a valid modelname|unknown subckt|no such vector|failed!?\s*$} $line]} {
-            if {[regexp -nocase {stepping failed\s*$} $line]
-                    && [lsearch -regexp [lrange $lines $index end] {(?i)stepping completed\s*$}] >= 0} {
-                continue
-            }
             return [string trim $line]
         }
     }
