@@ -5,26 +5,64 @@
 CELLS   := zo_inv_1 zo_majn_1
 CORNERS := tt ss
 BUILD   := build
-SIZING  ?= views/sizing
 ZONAL   := bin/zonal
-VIEWS   := mag cdl lef lib
-DRAWN   := mag gds lef cdl verilog
+VIEWS   := cdl lef lib
 
+# The main job draws from the decisions it has just taken into build/sizing;
+# every other target draws from the committed ones unless SIZING names a
+# folder.
+ifeq ($(filter-out all test,$(or $(MAKECMDGOALS),all)),)
+SIZING  ?= $(BUILD)/sizing
+endif
+SIZING  ?= views/sizing
+
+# every core unless the caller chose
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
+
+.DELETE_ON_ERROR:
 .PHONY: all setup size reference views models extract liberty benches update-views \
         test unit signoff check-access check-cost clean force
+
+# ------------------------------------------------------------------------------
+# What each step is made from
+# ------------------------------------------------------------------------------
+
+KIT_MODELS    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+READER        := bin/zonal zonal/pkgIndex.tcl zonal/config.tcl zonal/fingers.tcl \
+                 zonal/topology.tcl zonal/decision.tcl config/template.tcl
+GENERATOR     := zonal/layout.tcl $(wildcard zonal/layout/*.tcl) zonal/strings.tcl \
+                 zonal/magic/draw.tcl
+EXPORTER      := zonal/layout.tcl $(wildcard zonal/layout/*.tcl) zonal/magic/export.tcl
+NETLISTER     := zonal/netlist.tcl zonal/strings.tcl zonal/tables.tcl
+SIMULATOR     := zonal/spice.tcl zonal/models.tcl config/corners.tcl
+CHARACTERISER := zonal/liberty.tcl config/characterise.tcl $(SIMULATOR)
+BENCHER       := zonal/bench.tcl $(SIMULATOR)
+
+DRAWN    = $(BUILD)/draw/$(1)/$(1).mag $(BUILD)/views/lef/$(1).lef \
+           $(BUILD)/views/gds/$(1).gds $(BUILD)/views/cdl/$(1).cdl
+LIBERTY  = $(CORNERS:%=$(BUILD)/views/lib/%/$(1).lib)
+
+ALL_DRAWN   := $(foreach cell,$(CELLS),$(call DRAWN,$(cell)))
+ALL_VERILOG := $(CELLS:%=$(BUILD)/views/verilog/%.v)
+ALL_LIBERTY := $(foreach cell,$(CELLS),$(call LIBERTY,$(cell)))
+EXTRACTED   := $(CELLS:%=$(BUILD)/extracted/%.spice)
+MODELS      := $(CORNERS:%=$(BUILD)/models/%.spice)
+MAG_STAMP   := $(BUILD)/stamps/mag
+FO4         := $(BUILD)/benches/fo4.sp
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-all: setup
-	@start=$$(date +%s); \
-	$(MAKE) size && $(MAKE) views SIZING=$(BUILD)/sizing && \
-	$(MAKE) liberty benches; status=$$?; \
-	echo "time main job: $$(( $$(date +%s) - start )) s"; exit $$status
+all: size views liberty benches
 
-setup:
-	@bin/setup
+setup: $(BUILD)/stamps/setup
+
+$(BUILD)/stamps/setup: bin/setup
+	bin/setup
+	@mkdir -p $(@D) && touch $@
 
 # zo_inv_1's decision comes from the reference search, which runs outside
 # the main job, so its committed copy is taken unless `make reference` has
@@ -32,15 +70,15 @@ setup:
 # topologies' start sizes.
 SEARCHED := zo_inv_1
 
-size:
-	@mkdir -p $(BUILD)/sizing
-	@for cell in $(SEARCHED); do \
-	    cp -u views/sizing/$$cell.tcl $(BUILD)/sizing/ || exit 1; \
-	done
-	@for cell in $(filter-out $(SEARCHED),$(CELLS)); do \
-	    echo "zonal start $$cell"; \
-	    $(ZONAL) start $$cell $(BUILD)/sizing/$$cell.tcl || exit 1; \
-	done
+size: $(CELLS:%=$(BUILD)/sizing/%.tcl)
+
+$(SEARCHED:%=$(BUILD)/sizing/%.tcl): $(BUILD)/sizing/%.tcl: views/sizing/%.tcl
+	@mkdir -p $(@D)
+	cp -p $< $@
+
+$(patsubst %,$(BUILD)/sizing/%.tcl,$(filter-out $(SEARCHED),$(CELLS))): $(BUILD)/sizing/%.tcl: \
+        cells/%.tcl $(READER) | $(BUILD)/stamps/setup
+	$(ZONAL) start $* $@
 
 # ------------------------------------------------------------------------------
 # Reference search, outside the main job
@@ -62,70 +100,105 @@ reference: models
 length-%: force
 	$(ZONAL) balance $* $(BUILD)/size/zo_inv_1/L$*
 
-# Each cell is drawn in a folder of its own, because cells share device
-# subcells and parallel runs would write the same files.  The Verilog comes
-# last: a new cell without committed Liberty stops it, and every drawn view
-# must then be in place for extract and liberty.
-views:
-	rm -rf $(DRAWN:%=$(BUILD)/views/%) $(BUILD)/draw
-	$(MAKE) $(CELLS:%=view-%)
-	mkdir -p $(BUILD)/views/mag
-	for cell in $(CELLS); do cp $(BUILD)/draw/$$cell/*.mag $(BUILD)/views/mag/ || exit 1; done
-	for cell in $(CELLS); do $(ZONAL) verilog $$cell $(BUILD)/views/verilog/$$cell.v || exit 1; done
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
 
-view-%: force
-	$(ZONAL) draw $* $(SIZING)/$*.tcl $(BUILD)/draw/$*
-	$(ZONAL) export $* $(BUILD)/draw/$* $(BUILD)/views/gds $(BUILD)/views/lef
-	$(ZONAL) cdl $* $(SIZING)/$*.tcl $(BUILD)/views/cdl/$*.cdl
+# Each cell is drawn into an empty folder of its own, because cells share
+# device subcells, Magic names them by a hash of their parameters, and a
+# redrawn cell would leave its old ones behind.  build/views/mag is then put
+# together from the current cells' folders.  The Verilog comes last: a new
+# cell without committed Liberty stops it, and every drawn view must then be
+# in place for extract and liberty.
+views: $(ALL_DRAWN) $(MAG_STAMP) $(ALL_VERILOG)
+
+define cell_views
+$(BUILD)/draw/$(1)/$(1).mag: $(SIZING)/$(1).tcl cells/$(1).tcl $(READER) $(GENERATOR) \
+        | $(BUILD)/stamps/setup
+	rm -rf $(BUILD)/draw/$(1)
+	$(ZONAL) draw $(1) $(SIZING)/$(1).tcl $(BUILD)/draw/$(1)
+
+$(BUILD)/views/lef/$(1).lef $(BUILD)/views/gds/$(1).gds &: $(BUILD)/draw/$(1)/$(1).mag $(EXPORTER)
+	$(ZONAL) export $(1) $(BUILD)/draw/$(1) $(BUILD)/views/gds $(BUILD)/views/lef
+
+$(BUILD)/views/cdl/$(1).cdl: $(SIZING)/$(1).tcl cells/$(1).tcl $(READER) $(NETLISTER) \
+        | $(BUILD)/stamps/setup
+	$(ZONAL) cdl $(1) $(SIZING)/$(1).tcl $$@
+
+$(BUILD)/views/verilog/$(1).v: cells/$(1).tcl $(wildcard views/lib/tt/$(1).lib) $(READER) \
+        $(NETLISTER) | $(ALL_DRAWN) $(MAG_STAMP)
+	$(ZONAL) verilog $(1) $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_views,$(cell))))
+
+$(MAG_STAMP): $(foreach cell,$(CELLS),$(BUILD)/draw/$(cell)/$(cell).mag)
+	rm -rf $(BUILD)/views/mag
+	mkdir -p $(BUILD)/views/mag $(@D)
+	for cell in $(CELLS); do cp -p $(BUILD)/draw/$$cell/*.mag $(BUILD)/views/mag/ || exit 1; done
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Characterisation and benches
 # ------------------------------------------------------------------------------
 
-models: $(CORNERS:%=$(BUILD)/models/%.spice)
+models: $(MODELS)
 
-$(BUILD)/models/%.spice: force
+$(BUILD)/models/%.spice: $(KIT_MODELS) zonal/models.tcl config/corners.tcl bin/zonal \
+        | $(BUILD)/stamps/setup
 	$(ZONAL) models $* $@
 
-extract:
-	@start=$$(date +%s); signoff extract signoff/zonal.toml; status=$$?; \
-	echo "time extract: $$(( $$(date +%s) - start )) s"; exit $$status
+# One cell a run, each with a report folder of its own
+extract: $(EXTRACTED)
 
-liberty: models extract
-	rm -rf $(BUILD)/views/lib $(BUILD)/char
-	$(MAKE) $(foreach cell,$(CELLS),$(CORNERS:%=lib-$(cell)-%))
+define cell_extract
+$(BUILD)/extracted/$(1).spice: $(BUILD)/draw/$(1)/$(1).mag $(BUILD)/views/cdl/$(1).cdl \
+        signoff/zonal.toml | $(MAG_STAMP)
+	signoff extract signoff/zonal.toml $(1) -j 1 --out $(BUILD)/signoff/extract/$(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_extract,$(cell))))
 
-lib-%: force
-	$(ZONAL) liberty $(call cell_of,$*) $(call corner_of,$*) \
-	    $(BUILD)/extracted/$(call cell_of,$*).spice \
-	    $(BUILD)/views/lib/$(call corner_of,$*)/$(call cell_of,$*).lib
+liberty: $(ALL_LIBERTY)
 
-corner_of = $(lastword $(subst -, ,$(1)))
-cell_of   = $(patsubst %-$(call corner_of,$(1)),%,$(1))
+define cell_liberty
+$(BUILD)/views/lib/$(2)/$(1).lib: $(BUILD)/extracted/$(1).spice $(BUILD)/models/$(2).spice \
+        $(BUILD)/views/lef/$(1).lef cells/$(1).tcl $(READER) $(CHARACTERISER)
+	rm -rf $(BUILD)/char/$(1)/$(2)
+	$(ZONAL) liberty $(1) $(2) $(BUILD)/extracted/$(1).spice $$@
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call cell_liberty,$(cell),$(corner)))))
 
-benches: extract
-	$(ZONAL) bench fo4 $(BUILD)/benches/fo4.sp $(CELLS)
+benches: $(FO4)
 
-# Run by a developer before committing; CI never runs it.  The Verilog
-# repeats delays of the committed Liberty, so it is written again once the
-# new Liberty is in place.
+$(FO4): $(CELLS:%=cells/%.tcl) $(CELLS:%=$(BUILD)/views/cdl/%.cdl) $(EXTRACTED) \
+        $(READER) $(BENCHER)
+	$(ZONAL) bench fo4 $@ $(CELLS)
+
+# Run by a developer before committing; CI never runs it.  Only the device
+# subcells that the current cells use are copied.  The Verilog repeats
+# delays of the committed Liberty, so it is written again once the new
+# Liberty is in place.
 update-views:
-	@for path in $(BUILD)/sizing $(VIEWS:%=$(BUILD)/views/%) $(BUILD)/benches/fo4.sp; do \
+	@for path in $(BUILD)/sizing $(BUILD)/views/mag $(VIEWS:%=$(BUILD)/views/%) $(FO4); do \
 	    [ -e $$path ] || { echo "update-views: $$path is missing, so nothing is copied"; exit 1; }; \
 	done
-	rm -rf views/sizing $(VIEWS:%=views/%) views/verilog
-	mkdir -p views
-	cp -r $(BUILD)/sizing views/sizing
-	for view in $(VIEWS); do cp -r $(BUILD)/views/$$view views/$$view || exit 1; done
-	cp $(BUILD)/benches/fo4.sp benches/fo4.sp
+	rm -rf views/sizing views/mag $(VIEWS:%=views/%) views/verilog
+	mkdir -p views/mag
+	cp -rp $(BUILD)/sizing views/sizing
+	for cell in $(CELLS); do \
+	    for name in $$cell $$(sed -n 's/^use \([^ ]*\) .*/\1/p' $(BUILD)/views/mag/$$cell.mag); do \
+	        cp -p $(BUILD)/views/mag/$$name.mag views/mag/ || exit 1; \
+	    done; \
+	done
+	for view in $(VIEWS); do cp -rp $(BUILD)/views/$$view views/$$view || exit 1; done
+	cp -p $(FO4) benches/fo4.sp
 	if [ -e $(BUILD)/size/zo_inv_1/trace.csv ]; then \
 	    mkdir -p doc/traces && \
 	    cp $(BUILD)/size/zo_inv_1/trace.csv doc/traces/zo_inv_1.csv && \
 	    cp $(BUILD)/size/zo_inv_1/evaluations.csv doc/traces/zo_inv_1_evaluations.csv || exit 1; \
 	fi
 	rm -rf $(BUILD)/views/verilog
-	for cell in $(CELLS); do $(ZONAL) verilog $$cell $(BUILD)/views/verilog/$$cell.v || exit 1; done
-	cp -r $(BUILD)/views/verilog views/verilog
+	$(MAKE) $(ALL_VERILOG)
+	cp -rp $(BUILD)/views/verilog views/verilog
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -13,7 +13,9 @@ Two commands do all set-up and work on a fresh machine:
 
 `make reference` is the search itself and runs outside the main job: it balances zo_inv_1 at every listed nfet length and runs zo_majn_1's feasibility phase under each, one length a job (`JOBS=N`, default all cores), and writes zo_inv_1's decision into `build/sizing/` and the traces into `build/size/zo_inv_1/`. It prints its evaluations and wall time (112 evaluations in 677 s on 2 cores for the committed trace). `make update-views` then commits the decision and the traces (`doc/traces/`). The main job never searches.
 
-`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. Its Verilog repeats path delays from the committed typical Liberty (`views/lib/tt/`), so a new cell stops `make views` after its drawn views are built, until `make liberty benches` and `make update-views` have committed its first Liberty. `make liberty` writes the model subsets and extracts every cell first. `make update-views` copies the built decisions, views, Liberty and fo4 bench over the committed ones, whole folders at a time, then writes the Verilog again from the Liberty just copied and copies it too. It is run before a commit.
+Every step of the main job is a file target made from its own sources (topology, decision, `config/`, the code under `zonal/` that makes it, the model subset), per cell and corner, and independent cells and corners run side by side on every core unless `-j` says otherwise. A second `make` with nothing changed runs no tool, a change to one cell's topology or decision rebuilds that cell's views, netlist and Liberty and the fo4 bench, and `make test` after `make` starts at the unit tests. Each cell is drawn into an empty folder of its own under `build/draw/`, and `build/views/mag` is put together from the current cells' folders, so a redrawn cell leaves no device subcells behind.
+
+`make views` draws from the committed decisions in `views/sizing/` and never searches; `SIZING=DIR` names another folder. Its Verilog repeats path delays from the committed typical Liberty (`views/lib/tt/`), so a new cell stops `make views` after its drawn views are built, until `make liberty benches` and `make update-views` have committed its first Liberty. `make liberty` writes the model subsets and extracts each cell first. `make update-views` copies the built decisions, CDL, LEF, Liberty and fo4 bench over the committed ones, and of the layout only each cell and the device subcells that it uses, then writes the Verilog again from the Liberty just copied and copies it too. It is run before a commit.
 
 The corners are in `config/corners.tcl` (tt at 1.8 V and 25 C, ss at 1.6 V and 100 C, as the kit's own Liberty files) and the table indices in `config/characterise.tcl`. Every ngspice run loads the model subset of its corner (the kit's parameter files, models_global and only the nfet_01v8 and pfet_01v8_hvt subcircuits), sets `gmin=1e-16 abstol=1e-15` and runs one thread.
 
