@@ -60,7 +60,11 @@ written, and signoff's decks do not check licon.9, so the generator checks
 every written poly contact against it and stops on a fault. The widest
 fingers of each band were found by ``doc/probes/bands.sh``, which draws
 zo_majn_1 with every finger of one band stepped by 0.01 um and runs signoff's
-drc; its last run is kept in ``doc/probes/bands.txt``.
+drc; its last run is kept in ``doc/probes/bands.txt``. The p band stops at
+0.83 um because gencell draws each pfet's own n-well 0.31 um past its
+diffusion, and a wider finger's well leaves the row's n-well and comes within
+0.34 um of the n diffusion (diff/tap.9). The generator stops on any pfet whose
+own n-well leaves the row's.
 
 3. Devices
 ==========
@@ -75,7 +79,7 @@ Kind   Drawn with                                   Used for
 cc     a contact on both sides                      a finger alone, or the owner of
                                                     both its shared nodes
 bc     the drain side bare, through the             a finger whose neighbour holds
-       ``drain_proc`` hook; ``cb`` is the same       the shared contact, or one end
+       ``drain_proc`` hook; ``cb`` is the same      the shared contact, or one end
        subcell flipped                              of a string
 bb     ``contact_size 0 diffcov 20``                the middle of a string of three
                                                     or more
@@ -96,10 +100,17 @@ that draws or exports a cell. gencell centres the bounding box of what it
 draws, which puts a ``bc`` finger's gate 0.145 um from the subcell's origin,
 so every finger is placed by its gate rectangle as read back, never by its
 origin. gencell raises a width below its wmin to 0.42 um and draws an odd
-multiple of 0.005 um 0.005 um larger, both without a message, so each finger
-subcell is read back from the written layout (one gate, its width and length,
-and one contact per contacted side) and compared with the decision, and the
-written cell's finger instances are counted against the decision.
+multiple of 0.005 um 0.005 um larger, both without a message. A width or
+length that is an odd multiple of 0.005 um is therefore refused before
+drawing, each finger subcell is read back from the written layout (one gate,
+its width and length, and one contact per contacted side) and compared with
+the decision, and the written cell's finger instances are counted against the
+decision.
+
+Every cell and device subcell is given ``cellname timestamp CELL 1`` before
+``writeall force``, because Magic otherwise stamps each .mag with the clock
+and no rebuilt view would equal its committed copy. gencell names each device
+subcell by a hash of its parameters, so equal sizes give equal subcells.
 
 4. Strings and order
 ====================
@@ -166,7 +177,9 @@ them are joined in li1 along the row. A net left in several such clusters is
 joined in met2, with an mcon and a via1 on one pad of each cluster, on the
 gate row where the bar passes over no other joined net's via stack, else over
 the n band or the p band, reached by met2 stubs from the row. Three joins
-that interleave are refused with the net named.
+that interleave are refused with the net named. Gates are never joined in
+met1, because a met1 join along the gate row covered another input's only pin
+and OpenROAD's detailed router then found no access point (DRT-0073).
 
 7. Wiring
 =========
@@ -197,6 +210,9 @@ track, or the p inner track if the outer one is taken.
 
 Inputs are labelled on their gate pads, widened in li1 over the nearest
 routing track (x = 0.23 + 0.46 k um) where the neighbouring pads leave room.
+Every pad of an input is tried, and an input that no pad brings to a track is
+refused with its name. Pad positions are not chosen for the pins, so a pin
+reaches a track only where the columns happen to allow it.
 The output is labelled on one of its contact strips, widened in li1 over a
 routing track as far as the band's other strips allow. The cell is moved right
 only where no strip reaches a track, and only as far as that needs.
@@ -209,16 +225,18 @@ as in the kit.
 9. Cells drawn
 ==============
 
-The cells below were drawn by ``make`` at their committed sizes. The
-committed cells passed signoff's drc, abutment, lvs, pex, lef and original
-checks under ``make test`` on this revision, and the test cases under
-tests/cases/draw passed signoff's drc and lvs in scratch copies of the
-project that drew them as the library's decisions.
+The cells below were drawn at the sizes listed. zo_inv_1 was committed at its
+start sizes until the reference search chose Ln = 2.0 um (Sizing loop,
+section 6). The committed cells passed signoff's drc, abutment, lvs, pex, lef and
+original checks under ``make test`` on this revision, and the test cases under
+tests/cases/draw passed signoff's drc and lvs in scratch copies of the project
+that drew them as the library's decisions.
 
 =============================  ==========  ===================  ===========================
 Cell, decision                 Width, um   First generator, um  Sizes, fingers x W/L um
 =============================  ==========  ===================  ===========================
-zo_inv_1, committed            1.84        2.30                 n 1 x 0.42/1.0, p 3 x 0.6/0.15
+zo_inv_1, committed            3.22                             n 1 x 0.42/2.0, p 1 x 0.83/0.15
+zo_inv_1, start sizes          1.84        2.30                 n 1 x 0.42/1.0, p 3 x 0.6/0.15
 zo_majn_1, committed           6.90        9.66                 n 1 x 0.5/1.0, p 1 and 3 x 0.6/0.15
 zo_inv_1, balanced at Ln 2.0   3.22                             n 1 x 0.42/2.0, p 2 x 0.5/0.15
 zo_majn_1, study (S1)          9.20                             n 1 x 0.53/0.15, p 4 x 0.79/0.15
@@ -240,11 +258,12 @@ fo4 ramp rise, fall, ps        648, 1732   1007, 3093
 zo_majn_1 rise ratio           0.965       0.990
 zo_majn_1 fall ratio           0.323       0.273
 =============================  ==========  ==========
- The sized mirror draws
-and passes lvs but fails drc on LU.2 and LU.3: at 39.56 um its diffusion lies
-more than 15 um from the taps that the drc check places beside it, and the
-plan gives no cell a tap of its own. The study's sizes at four pfet strings
-are 9.20 um wide, about 2.5 times maj3_1.
+
+The sized mirror draws and passes lvs but fails drc on LU.2 and LU.3. At
+39.56 um its diffusion lies more than 15 um from the taps that the drc check
+places beside it, and no cell has a tap of its own (the architecture, section
+2.3). The study's sizes at four pfet strings are 9.20 um wide, about 2.5 times
+maj3_1.
 
 10. Not drawn yet
 =================

@@ -60,7 +60,7 @@ full      tt      as ss, with the driven inputs and the       a candidate that
 The quick setting exists for speed. On the study's zo_majn_1 under the
 Ln = 2.0 um inverter, the bench's hold and the driven inputs took 115 s and
 the quick setting 21 s. Its ratios differ from the bench's by up to 0.5%
-either way (design review record, M3), so it rejects only what is clearly
+either way (design review record, row M3), so it rejects only what is clearly
 over the bound, and a candidate is accepted only on the ss and full
 settings, which measure exactly what signoff's fo4 bench measures. ss runs
 before full because it decides most rise bounds near the limit and full is
@@ -74,17 +74,17 @@ reference's window.
 Transients run with ``gmin=1e-16 abstol=1e-12``. Magic's rc extraction can
 put a resistor of a few milliohms on a cell's output, and at abstol 1e-15 a
 transient of such a cell stalled at its first steps, or finished 0.15% off
-(design review record, L6 and M2). Where abstol 1e-15 ran, the two agreed
+(design review record, rows L6 and M2). Where abstol 1e-15 ran, the two agreed
 within 0.002%.
 
 The sleep states are a second circuit in the same ngspice process, sourced
 after the transient and solved as operating points with the common options
-(``gmin=1e-16 abstol=1e-15``). The cell is read there with its wire
-resistors merged away: at DC they carry no current worth a drop, and on the
-rc netlist the milliohm resistors left round-off of about 1e-13 A in the
-supply currents and the operating points failed to converge (M1, M5). Static
-copies of the cell inside the transient had also made it several times
-slower (L1).
+(``gmin=1e-16 abstol=1e-15``). The cell is read there with its wire resistors
+merged away: at DC they carry no current worth a drop, and on the rc netlist
+the milliohm resistors left round-off of about 1e-13 A in the supply currents
+and the operating points failed to converge (design review record, rows M1 and
+M5). Static copies of the cell inside the transient had also made it several
+times slower (row L1).
 
 Measures are parsed strictly: a measure that is missing, printed twice, not
 asked for or not a number fails the candidate with the reason in the trace,
@@ -118,7 +118,15 @@ area     the cell's width times its height, from its LEF
 
 Each driven input has a zo_inv_1 driver from the shared ideal ramp, on a
 supply shared with the cell only, so the charge that the cell's input takes
-is counted, while the FO4 loads draw from a supply of their own.
+is counted, while the FO4 loads draw from a supply of their own. An ideal
+source charges the input gates for free and takes most of that charge back on
+the falling edge, so the input energy must be read from the drivers'
+supplies. The schematic study benches/study/input_energy.sp (ngspice-45, tt)
+ran the mirror of the architecture, section 3, beside maj3_1. With an ideal
+ramp on A the mirror drew 1.78 times the supply energy of maj3_1 per cycle
+and its A fall took 0.31 times as long. With A driven through an inverter
+whose supply energy was counted, it drew 2.99 times the energy and its A fall
+took 1.10 times as long.
 
 4. Feasibility phase
 ====================
@@ -195,7 +203,7 @@ The least sum of both cells' areas is at Ln = 2.0 um (8.758 + 30.03 um^2,
 against 6.256 + 46.29 um^2), which is the committed zo_inv_1: 3.22 um wide,
 leaking 2.65 pW, with the kit's inv_1 at 1.38 um.
 
-The schematic study of the zonal-sizer architecture, section 3, balanced Ln = 1.0 um at
+The schematic study in the architecture, section 3, balanced Ln = 1.0 um at
 2 x 0.67 um (bounds 215 / 525 ps) and Ln = 2.0 um at 1 x 0.75 um (593 /
 1479 ps), and found zo_majn_1 feasible under both, under Ln = 1.0 um with its
 nfets at L = 1.0 um and 39.9 um of gate. On extracted netlists every length

@@ -164,8 +164,9 @@ test spice-3.1 {the off current is the same in the subset and the whole library}
     list [expr {$ours eq [offCurrent $whole 25]}] [format %.3g [expr {$ours * 1e12}]]
 } -result {1 0.0404}
 
-# The plan's 0.045 pA is the off current at ngspice's default 27 C; at the
-# tt corner's own 25 C the same device reads 0.0404 pA.
+# The 0.045 pA of the architecture, section 4, is the off current at
+# ngspice's default 27 C; at the tt corner's own 25 C the same device reads
+# 0.0404 pA.
 test spice-3.2 {signoff sim reads 0.045 pA at 27 C within 1%} -body {
     set output [exec signoff sim signoff/zonal.toml off_nfet --corner tt --at temp=27 2>@1]
     if {![regexp {ioff_pa=([0-9.eE+-]+)} $output -> ioff]} {

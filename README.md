@@ -39,4 +39,4 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 | `doc/` | design notes, the design review record, the probes and the sizing traces (`doc/traces/`) |
 | `tests/` | tcltest files, the runner `tests/all.tcl`, known misses in `tests/misses.txt`, inputs under `tests/cases/` |
 
-The row geometry, the widest finger of each diffusion band and the reasons behind them are in `config/template.tcl`; the generator's rules are described in `doc/layout.rst` and the sizing loop in `doc/sizing.rst`.
+The row geometry, the widest finger of each diffusion band and the reasons behind them are in `config/template.tcl`; the generator's rules are described in `doc/layout.rst`, the sizing loop in `doc/sizing.rst`, and the characteriser, benches and model subset in `doc/characterisation.rst`.
