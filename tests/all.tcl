@@ -3,7 +3,9 @@
 # ==============================================================================
 
 # tcltest exits 0 even when its tests fail, so each file runs in a child
-# tclsh and this runner keeps its own count from the child's output.
+# tclsh and this runner keeps its own count from the child's output.  The
+# files run side by side, as many as the machine has cores (TEST_JOBS sets
+# another count), and are reported in the order of their names.
 
 set directory [file dirname [file normalize [info script]]]
 if {[llength $argv] > 1} {
@@ -37,21 +39,46 @@ proc readMisses {path} {
 # One test file
 # ------------------------------------------------------------------------------
 
-# Returns a dict: tests (name -> passed, failed or skipped), tally (the
-# child's own counts, empty if it printed none), crash (a reason or empty)
-# and output (what the child printed, less the lines of passing tests).
-proc runFile {path} {
+# Starts the child of one test file; collect takes its output and exit
+# status once it has ended.
+proc start {path} {
+    global texts pipes running
     set command [list [info nameofexecutable] $path -verbose bps 2>@1]
+    if {[catch {open |$command r} channel]} {
+        set ::results($path) [parse "" "could not run: $channel"]
+        incr running -1
+        return
+    }
+    fconfigure $channel -blocking 0
+    set texts($path) ""
+    set pipes($path) $channel
+    fileevent $channel readable [list collect $path]
+}
+
+proc collect {path} {
+    global texts pipes running
+    set channel $pipes($path)
+    append texts($path) [read $channel]
+    if {![eof $channel]} return
+
+    fconfigure $channel -blocking 1
     set crash ""
-    if {[catch {exec {*}$command} output options]} {
+    if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             set crash "exit code [lindex $code 2]"
         } else {
-            set crash "could not run: $output"
+            set crash "could not run: $message"
         }
     }
+    set ::results($path) [parse [string trimright $texts($path) \n] $crash]
+    incr running -1
+}
 
+# Returns a dict: tests (name -> passed, failed or skipped), tally (the
+# child's own counts, empty if it printed none), crash (a reason or empty)
+# and output (what the child printed, less the lines of passing tests).
+proc parse {output crash} {
     set tallyPattern {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$}
     set tests [dict create]
     set tally {}
@@ -108,10 +135,28 @@ set notes {}
 set outputs {}
 set seen {}
 
+set jobs [expr {[info exists env(TEST_JOBS)] ? $env(TEST_JOBS) : [exec nproc]}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts "TEST_JOBS is not a count of one or more: $jobs"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set paths [lsort [glob -nocomplain -directory $directory *.test]]
+set running 0
+set waiting $paths
+while {[llength $waiting] || $running} {
+    while {[llength $waiting] && $running < $jobs} {
+        incr running
+        start [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+    }
+    vwait running
+}
+
 puts [format "%-24s %6s %7s %7s %8s" file total passed failed skipped]
-foreach path [lsort [glob -nocomplain -directory $directory *.test]] {
+foreach path $paths {
     set file [file tail $path]
-    set result [runFile $path]
+    set result $results($path)
     set tests [dict get $result tests]
     set crash [dict get $result crash]
     set show [expr {$crash ne ""}]

@@ -106,11 +106,14 @@ test flow-2.1 {after the main job, make -q finds nothing to do} -body {
     makeIn $root -q
 } -result {0 {}}
 
-# A copy of the whole build, with its times, in which one topology is
-# touched.  Each cell's own steps name it as their first argument.
+# A copy of the project and its build, with their times, in which one
+# topology is touched.  Each cell's own steps name it as their first
+# argument.  The other test files write under build/tests meanwhile, so that
+# is left out.
 set incremental [file join [scratch] incremental]
-exec cp -a $root $incremental
-file delete -force [file join $incremental .git]
+file mkdir $incremental
+exec sh -c {tar -C "$1" --exclude=./.git --exclude=./build/tests -cf - . | tar -C "$2" -xf -} \
+    sh $root $incremental
 exec touch [file join $incremental cells zo_majn_1.tcl]
 set planned [lindex [makeIn $incremental -n] 1]
 

@@ -66,4 +66,28 @@ test runner-1.10 {the project's own list of misses exists} -body {
     file isfile tests/misses.txt
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Files side by side
+# ------------------------------------------------------------------------------
+
+proc withJobs {jobs script} {
+    global env
+    set env(TEST_JOBS) $jobs
+    try {
+        uplevel 1 $script
+    } finally {
+        unset env(TEST_JOBS)
+    }
+}
+
+test runner-2.1 {one file at a time and two at once report alike} -body {
+    set one [withJobs 1 { runScenario crashed "*.test *" }]
+    set two [withJobs 2 { runScenario crashed "*.test *" }]
+    list [expr {$one eq $two}] $two
+} -result {1 {1 {2 passed, 1 failed} {{broken.test                   1       1       0        0} {fine.test                     1       1       0        0}}}}
+
+test runner-2.2 {a job count of none, or not a count, fails the run} -body {
+    list [withJobs 0 { runScenario clean }] [withJobs two { runScenario clean }]
+} -result {{1 {0 passed, 1 failed}} {1 {0 passed, 1 failed}}}
+
 finish
