@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root zonal]
 source [file join $root zonal layout.tcl]
+package require zonal::config
 
 # ------------------------------------------------------------------------------
 # Units
@@ -199,6 +200,10 @@ proc gates {pattern} {
     zonal::layout::gate_plan $columns [zonal::layout::runs $columns]
 }
 
+proc levels {plan} {
+    lmap join [dict get $plan joins] { list [dict get $join net] [dict get $join level] }
+}
+
 test layout-join-1 "a net of one run needs no join" -body {
     dict get [gates {A B}] joins
 } -result {}
@@ -207,14 +212,57 @@ test layout-join-2 "a join over no other stack takes the gate row" -body {
     lmap join [dict get [gates {A B A}] joins] { list [dict get $join net] [dict get $join level] }
 } -result {{A row}}
 
-test layout-join-3 "two interleaved joins take the two bands, in either order" -body {
+test layout-join-3 "two interleaved joins take the levels under and over the row, in either order" -body {
     list [lmap join [dict get [gates {A B A B}] joins] { dict get $join level }] \
          [lmap join [dict get [gates {B A B A}] joins] { dict get $join level }]
-} -result {{low high} {low high}}
+} -result {{low mid} {low mid}}
 
-test layout-join-4 "three interleaved joins are refused, naming the net" -body {
+test layout-join-4 "three joins that each interleave with the others are refused, naming the net" -body {
     gates {A B C A B C}
 } -returnCodes error -result "gate C: no met2 level is free for its join"
+
+test layout-join-5 "four interleaved joins get levels, two sharing the one under the row" -body {
+    levels [gates {A B A B C D C B D}]
+} -result {{A low} {B high} {C mid} {D low}}
+
+test layout-join-6 "nested joins fill the row and every met2 level" -body {
+    levels [gates {A B C D E F E D C B A}]
+} -result {{A low} {B top} {C high} {D mid} {E row}}
+
+test layout-join-7 "one nested join more than the levels hold is refused, naming the gate" -body {
+    gates {A B C D E F G F E D C B A}
+} -returnCodes error -result "gate E: no met2 level is free for its join"
+
+# A nested pair beside a net that crosses both: the crossing net must go
+# under the row, so the outer of the pair must stand above the inner one.
+# Listed first, the outer net would take the low level on a first fit.
+test layout-join-8 "the outer of two nested joins takes the farther level, listed first or second" -body {
+    list [levels [gates {A B C B A C}]] [levels [gates {B A C A B C}]]
+} -result {{{A high} {B mid} {C low}} {{B high} {A mid} {C low}}}
+
+test layout-join-9 "a run without a net fails" -body {
+    zonal::layout::gate_plan [list [dict create gate A x 100 n [dict create length 30]]] \
+        [list [dict create columns 0]]
+} -returnCodes error -result {gate run "columns 0" has no net or no columns}
+
+test layout-join-10 "met2 levels keep spacing from the via landings and each other, and 0.5 um from the rails" -body {
+    set t [zonal::layout::template_units [zonal::config::template [file join $root config template.tcl]]]
+    set row [dict get $t gate_row]
+    set half $zonal::layout::m2_half
+    set edges [list [expr {$row - $zonal::layout::via_cut}] [expr {$row + $zonal::layout::via_cut}]]
+    dict for {level offset} $zonal::layout::join_levels {
+        if {$level eq "row"} continue
+        lappend edges [expr {$row + $offset - $half}] [expr {$row + $offset + $half}]
+    }
+    set edges [lsort -integer $edges]
+    set gaps {}
+    for {set i 1} {$i < [llength $edges] - 1} {incr i 2} {
+        lappend gaps [expr {[lindex $edges [expr {$i + 1}]] - [lindex $edges $i]}]
+    }
+    set keep $zonal::layout::rail_keep
+    list [lsort -integer -unique $gaps] [expr {[lindex $edges 0] >= $keep}] \
+        [expr {[lindex $edges end] <= [dict get $t height] - $keep}]
+} -result {28 1 1}
 
 # ------------------------------------------------------------------------------
 # Output pin

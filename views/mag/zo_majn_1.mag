@@ -261,9 +261,9 @@ rect 1178 215 1212 249
 rect 1212 215 1221 249
 rect 1169 206 1221 215
 << metal2 >>
-rect 364 419 1227 471
-rect 364 258 428 419
-rect 1163 258 1227 419
+rect 382 286 1209 314
+rect 382 258 410 286
+rect 1181 258 1209 286
 rect 106 206 112 258
 rect 164 206 170 258
 rect 364 206 370 258
@@ -272,9 +272,9 @@ rect 921 206 927 258
 rect 979 206 985 258
 rect 1163 206 1169 258
 rect 1221 206 1227 258
-rect 106 125 170 206
-rect 921 125 985 206
-rect 106 73 985 125
+rect 124 178 152 206
+rect 939 178 967 206
+rect 124 150 967 178
 use sky130_fd_pr__nfet_01v8_R538J3  MN1_1
 timestamp 1
 transform 1 0 953 0 1 105
