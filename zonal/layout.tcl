@@ -37,6 +37,11 @@ namespace eval zonal::layout {
 
     # alignments of the two bands tried per pair of directions
     variable alignment_limit 16
+
+    # sites a cell may grow past its columns before it is refused, and the
+    # step by which columns are pushed apart to make room
+    variable widen_limit 4
+    variable spread_step 46
 }
 
 foreach step {devices order place gates wire pins} {
@@ -191,49 +196,127 @@ proc zonal::layout::width_of {columns outlines} {
     return $right
 }
 
-# Everything a candidate needs before it is drawn: the cell moved so that
-# the output reaches a track, its width, the met1 tracks, the gate joins, the
+# Everything a candidate needs before it is drawn: its shift, so that the
+# output reaches a track, its width, the met1 tracks, the gate joins, the
 # input pins and the channel crossings, which keep clear of the gate row's
-# via stacks and of each input pin's track.  A refusal is an error.
-proc zonal::layout::design {columns bridges runs outlines topo t} {
-    variable m1_end
-    set outputs [dict get $topo outputs]
+# via stacks and of each input pin's track.  The narrowest width up to LIMIT
+# that holds them wins, then the least shift.  A refusal is an error that
+# names the pin, gate or net that found no room, with the error code
+# {ZONAL ROOM x} where it knows the place.
+proc zonal::layout::design {columns bridges runs outlines topo t limit} {
+    set output [lindex [dict get $topo outputs] 0]
+    set site [dict get $t site_width]
 
-    # The output's pin is one of its contact strips widened in li1 over a
-    # routing track.  The cell moves right only as far as that needs.
+    # tracks and joins, alike at every shift
     set strips [strips $columns $outlines]
-    lassign [output_pin $strips {} [lindex $outputs 0] $t] offset pin
-    set columns [shift $columns $offset]
+    set reaches [output_reach $strips {} $output]
+    if {![llength $reaches]} { error "output $output has no contact" }
+    set wiring [route $strips [list $output]]
+    set plan [gate_plan $columns $runs [fixed_crossings $wiring]]
+    set pads [pad_extents $plan]
+
+    set right [width_of $columns $outlines]
+    set least [expr {(($right + $site - 1) / $site) * $site}]
+
+    # A candidate whose crossings find no room in its widest cell, with no
+    # input pin in their way, is refused before its shifts are searched.
+    crossings $wiring $limit [dict get $plan channel]
+
+    # Shifts that put every pin on the same tracks, relative to the columns,
+    # give the same crossings but for the lattice of their verticals, so
+    # each such set is planned once per width.
+    set refusal [list "output $output: no contact strip reaches a routing track" NONE]
+    set crossing ""
+    set tried [dict create]
+    for {set width $least} {$width <= $limit} {incr width $site} {
+        for {set shift 0} {$shift < $site && $right + $shift <= $width} {incr shift} {
+            set pin [output_at $reaches $shift $t]
+            if {$pin eq ""} continue
+            if {[catch {input_pins $pads $shift $topo $width $t} pins options]} {
+                set refusal [list $pins [Unshift $options $shift]]
+                continue
+            }
+            set key [list $width [expr {$shift % 2}] [lindex $pin 0] \
+                [lmap {net choice} $pins {expr {[lindex $choice 2] - $shift}}]]
+            if {[dict exists $tried $key]} continue
+            dict set tried $key 1
+            if {![catch {design_at $columns $bridges $runs $outlines $output $shift $pin \
+                    $width $pins $t} found options]} {
+                return $found
+            }
+            set crossing [list $found [Unshift $options $shift]]
+        }
+    }
+    if {$crossing ne ""} { set refusal $crossing }
+    error [lindex $refusal 0] "" [lindex $refusal 1]
+}
+
+# The error code of a refusal, its place taken back by SHIFT
+proc zonal::layout::Unshift {options shift} {
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 1] ne {ZONAL ROOM}} { return NONE }
+    return [list ZONAL ROOM [expr {[lindex $code 2] - $shift}]]
+}
+
+# A candidate with gaps pushed in before the first column right of each
+# place that found no room.  Returns its design, or "" once it would grow
+# past LIMIT or names no place.
+proc zonal::layout::spread {columns outlines topo t x limit} {
+    variable spread_step
+    set gaps [dict create]
+    while 1 {
+        lassign [place $columns $outlines $gaps] placed
+        set index [lsearch -exact [lmap column $placed {expr {[dict get $column x] > $x}}] 1]
+        if {$index <= 0} { return "" }
+        dict incr gaps $index $spread_step
+        lassign [place $columns $outlines $gaps] placed bridges runs
+        set placed [settle $placed $outlines $t]
+        if {[width_of $placed $outlines] > $limit} { return "" }
+        if {![catch {design $placed $bridges $runs $outlines $topo $t $limit} found options]} {
+            return $found
+        }
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] ne {ZONAL ROOM}} { return "" }
+        set x [lindex $code 2]
+    }
+}
+
+# Each input's pin on one of its pads once the cell is moved right by SHIFT
+proc zonal::layout::input_pins {pads shift topo width t} {
+    set moved [lmap pad $pads {
+        dict incr pad left $shift
+        dict incr pad right $shift
+        set pad
+    }]
+    set pins [dict create]
+    foreach net [dict get $topo inputs] {
+        dict set pins $net [pin_pad $moved $net $width $t]
+    }
+    return $pins
+}
+
+# The candidate moved right by SHIFT and planned at WIDTH
+proc zonal::layout::design_at {columns bridges runs outlines output shift pin width pins t} {
+    variable m1_end
+    set columns [shift $columns $shift]
     set strips [strips $columns $outlines]
     lassign $pin track low high y1 y2
-    set pin [list [expr {$track + $offset}] [expr {$low + $offset}] [expr {$high + $offset}] $y1 $y2]
+    set pin [list [expr {$track + $shift}] [expr {$low + $shift}] [expr {$high + $shift}] $y1 $y2]
     set moved {}
     foreach bridge $bridges {
-        dict incr bridge left $offset
-        dict incr bridge right $offset
+        dict incr bridge left $shift
+        dict incr bridge right $shift
         lappend moved $bridge
     }
 
-    set site [dict get $t site_width]
-    set right [width_of $columns $outlines]
-    set width [expr {(($right + $site - 1) / $site) * $site}]
-
-    # A crossing that finds no room widens the cell by up to two sites.
-    set wiring [route $strips $outputs]
+    set wiring [route $strips [list $output]]
     set plan [gate_plan $columns $runs [fixed_crossings $wiring]]
-    for {set extra 0} {1} {incr extra} {
-        set pins [dict create]
-        set keep [dict get $plan channel]
-        foreach net [dict get $topo inputs] {
-            set choice [pin_pad [pad_extents $plan] $net $width $t]
-            dict set pins $net $choice
-            set track [lindex $choice 2]
-            lappend keep [list [expr {$track - $m1_end}] [expr {$track + $m1_end}]]
-        }
-        if {![catch {crossings $wiring $width $keep} verticals]} break
-        if {$extra == 2} { error $verticals }
-        incr width $site
+    set keep [dict get $plan channel]
+    dict for {net choice} $pins {
+        set track [lindex $choice 2]
+        lappend keep [list [expr {$track - $m1_end}] [expr {$track + $m1_end}]]
     }
+    set verticals [crossings $wiring $width $keep]
 
     return [dict create width $width columns $columns bridges $moved runs $runs \
         outlines $outlines strips $strips pin $pin wiring $wiring plan $plan \
@@ -243,6 +326,7 @@ proc zonal::layout::design {columns bridges runs outlines topo t} {
 proc zonal::layout::draw {topo decision template} {
     variable cut
     variable alignment_limit
+    variable spread_step
 
     set t [template_units $template]
     set cell [dict get $topo name]
@@ -305,9 +389,13 @@ proc zonal::layout::draw {topo decision template} {
     }
 
     # The narrowest candidate whose gate joins can be drawn wins, the first
-    # on a tie.
+    # on a tie.  A candidate that finds no room for a pin or a crossing is
+    # kept, with the place that it named, for a second pass.
+    variable widen_limit
+    set site [dict get $t site_width]
     set best ""
     set refusal ""
+    set crowded {}
     foreach nsequence $variants(n) {
         foreach psequence $variants(p) {
             foreach candidate [candidates $nsequence $psequence $alignment_limit] {
@@ -323,17 +411,39 @@ proc zonal::layout::draw {topo decision template} {
                 }
                 lassign [place $columns $outlines] placed bridges runs
                 set placed [settle $placed $outlines $t]
-                if {[catch {design $placed $bridges $runs $outlines $topo $t} found]} {
+                set least [expr {(([width_of $placed $outlines] + $site - 1) / $site) * $site}]
+                set limit [expr {$least + $widen_limit * $site}]
+                if {[catch {design $placed $bridges $runs $outlines $topo $t $limit} found options]} {
                     if {$refusal eq ""} { set refusal $found }
+                    set code [dict get $options -errorcode]
+                    if {[lrange $code 0 1] eq {ZONAL ROOM}} {
+                        lappend crowded [list $least $columns $outlines [lindex $code 2]]
+                    }
                     continue
                 }
                 if {$best eq "" || [dict get $found width] < [dict get $best width]} {
-                    set best $found
+                    set best [dict replace $found least $least]
                 }
             }
         }
     }
-    if {$best eq ""} { error "$cell: no order can be drawn: $refusal" }
+
+    # Second pass: room is made where the candidate found none, by pushing
+    # the columns right of that place further right, 0.23 um at a time and
+    # again at each next place that finds none, as long as the cell stays
+    # within widen_limit sites of its own width.
+    foreach entry [lsort -integer -index 0 $crowded] {
+        lassign $entry least columns outlines x
+        if {$best ne "" && [dict get $best width] <= $least} break
+        set found [spread $columns $outlines $topo $t $x \
+            [expr {$least + $widen_limit * $site}]]
+        if {$found ne "" && ($best eq "" || [dict get $found width] < [dict get $best width])} {
+            set best [dict replace $found least $least]
+        }
+    }
+    if {$best eq ""} {
+        error "$cell: no order can be drawn, even $widen_limit sites wider: $refusal"
+    }
     dict with best {}
 
     # the pfets' own n-wells stay inside the row's
@@ -478,5 +588,5 @@ proc zonal::layout::draw {topo decision template} {
             error "$cell: $child placed $count times, asked none"
         }
     }
-    return [dict create cell $cell width $width children $children]
+    return [dict create cell $cell width $width least $least children $children]
 }

@@ -40,7 +40,14 @@ proc zonal::layout::pin_pad {pads net width t} {
         lassign $best cost a b track
         return [list $a $b $track]
     }
-    error "input $net: no gate pad reaches a routing track"
+    set x 0
+    foreach pad $pads {
+        if {[dict get $pad net] eq $net} {
+            set x [expr {([dict get $pad left] + [dict get $pad right]) / 2}]
+            break
+        }
+    }
+    error "input $net: no gate pad reaches a routing track" "" [list ZONAL ROOM $x]
 }
 
 proc zonal::layout::label_port {name layer rect index use class} {
@@ -52,15 +59,12 @@ proc zonal::layout::label_port {name layer rect index use class} {
     port $name class $class
 }
 
-# Finds the least shift of the cell that brings a routing track within reach
-# of one of the output's contact strips, where reach is what li1 spacing to
-# the band's other strips and bridges allows.  Returns the shift and the pin:
-# track, li1 left and right, bottom and top, all before the shift.
-proc zonal::layout::output_pin {strips bridges net t} {
+# Reach of each of the output's contact strips: how far its li1 may be
+# widened, which li1 spacing to the band's other strips and bridges allows.
+# Returns one dict per strip, in strip order: x, low, high, bottom, top.
+proc zonal::layout::output_reach {strips bridges net} {
     variable cut
     variable li_space
-    set site [dict get $t site_width]
-    set offset [dict get $t track_offset]
 
     # The outermost strips lie 0.145 um inside their diffusion, which lies
     # 0.14 um inside the cell, so a pin within 0.115 um past them keeps its
@@ -71,7 +75,7 @@ proc zonal::layout::output_pin {strips bridges net t} {
     set leftmost  [expr {[tcl::mathfunc::min {*}$xs] - 23}]
     set rightmost [expr {[tcl::mathfunc::max {*}$xs] + 23}]
 
-    set best ""
+    set out {}
     foreach strip $strips {
         if {[dict get $strip net] ne $net} continue
         set band [dict get $strip band]
@@ -98,27 +102,47 @@ proc zonal::layout::output_pin {strips bridges net t} {
             if {$b < $x} { set low [expr {max($low, $b + $li_space + $cut / 2)}] }
             if {$a > $x} { set high [expr {min($high, $a - $li_space - $cut / 2)}] }
         }
+        lappend out [dict create x $x low $low high $high \
+            bottom [dict get $strip bottom] top [dict get $strip top]]
+    }
+    return $out
+}
 
-        # least shift that puts a track in reach, the nearest track taken
-        for {set shift 0} {$shift < $site} {incr shift} {
-            set found ""
-            set first [expr {int(floor(($x - $site - $offset + $shift) / double($site)))}]
-            for {set k $first} {$k <= $first + 2} {incr k} {
-                set track [expr {$offset - $shift + $site * $k}]
-                if {$track < $low || $track > $high} continue
-                if {$found eq "" || abs($track - $x) < abs($found - $x)} {
-                    set found $track
-                }
+# The output pin once the cell is moved right by SHIFT: the first strip that
+# reaches a routing track, with its nearest track.  Returns the track, li1
+# left and right, bottom and top, all before the shift, or "" where no strip
+# reaches one.
+proc zonal::layout::output_at {reaches shift t} {
+    variable cut
+    set site [dict get $t site_width]
+    set offset [dict get $t track_offset]
+    foreach reach $reaches {
+        dict with reach {}
+        set found ""
+        set first [expr {int(floor(($x - $site - $offset + $shift) / double($site)))}]
+        for {set k $first} {$k <= $first + 2} {incr k} {
+            set track [expr {$offset - $shift + $site * $k}]
+            if {$track < $low || $track > $high} continue
+            if {$found eq "" || abs($track - $x) < abs($found - $x)} {
+                set found $track
             }
-            if {$found eq ""} continue
-            if {$best eq "" || $shift < [lindex $best 0]} {
-                set best [list $shift [list $found \
-                    [expr {min($x, $found) - $cut / 2}] [expr {max($x, $found) + $cut / 2}] \
-                    [dict get $strip bottom] [dict get $strip top]]]
-            }
-            break
+        }
+        if {$found ne ""} {
+            return [list $found [expr {min($x, $found) - $cut / 2}] \
+                [expr {max($x, $found) + $cut / 2}] $bottom $top]
         }
     }
-    if {$best eq ""} { error "output $net has no contact" }
-    return $best
+    return ""
+}
+
+# The least shift of the cell that brings a routing track within reach of
+# one of the output's strips, and the pin at that shift.
+proc zonal::layout::output_pin {strips bridges net t} {
+    set reaches [output_reach $strips $bridges $net]
+    if {![llength $reaches]} { error "output $net has no contact" }
+    for {set shift 0} {$shift < [dict get $t site_width]} {incr shift} {
+        set pin [output_at $reaches $shift $t]
+        if {$pin ne ""} { return [list $shift $pin] }
+    }
+    error "output $net: no contact strip reaches a routing track"
 }

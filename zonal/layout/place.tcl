@@ -140,9 +140,10 @@ proc zonal::layout::channel_half {column} {
 # ------------------------------------------------------------------------------
 
 # Each column goes as far left as its own band neighbours, the poly spacing in
-# the channel and the pads at the gate row allow.  Returns the columns with x
-# set, and the diffusion bridges that join neighbours pushed apart.
-proc zonal::layout::place {columns outlines} {
+# the channel and the pads at the gate row allow, and further right by its
+# entry in GAPS, where a widened cell makes room.  Returns the columns with
+# x set, and the diffusion bridges that join neighbours pushed apart.
+proc zonal::layout::place {columns outlines {gaps {}}} {
     variable diff_space
     variable poly_space
     variable pad_half_x
@@ -226,6 +227,10 @@ proc zonal::layout::place {columns outlines} {
                 }
                 set least [expr {max($least, $x0 + $rowHalf0 + $poly_space + $rowHalf)}]
             }
+        }
+
+        if {[dict exists $gaps $index]} {
+            incr least [dict get $gaps $index]
         }
 
         # Magic closes NPC gaps below 0.26 um between gate contacts and the

@@ -237,7 +237,9 @@ proc zonal::layout::crossings {plan width channel} {
                     }
                     if {$fits} { set chosen $x; break }
                 }
-                if {$chosen eq ""} { error "net $net: no room for its channel crossing" }
+                if {$chosen eq ""} {
+                    error "net $net: no room for its channel crossing" "" [list ZONAL ROOM $n_left]
+                }
                 lappend verticals [list [expr {$chosen - $m1_half}] [expr {$chosen + $m1_half}]]
                 dict set bars $net,n [list [expr {min($n_left, $chosen)}] [expr {max($n_right, $chosen)}]]
                 dict set bars $net,p_inner [list [expr {min($p_left, $chosen)}] [expr {max($p_right, $chosen)}]]
@@ -262,7 +264,7 @@ proc zonal::layout::crossings {plan width channel} {
                 }
                 if {$chosen eq ""} {
                     error "net $net: no room for its channel crossing from\
-                           [format %.3f [expr {$x * 0.005}]] um"
+                           [format %.3f [expr {$x * 0.005}]] um" "" [list ZONAL ROOM $x]
                 }
                 lappend verticals [list [expr {$chosen - $m1_half}] [expr {$chosen + $m1_half}]]
                 lappend risers [list [expr {$chosen - $m1_half}] [expr {$chosen + $m1_half}]]

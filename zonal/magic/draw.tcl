@@ -24,7 +24,13 @@ if {[catch {
 
     cd $env(ZONAL_OUT)
     set result [zonal::layout::draw $topology $decision $template]
-    puts [format "zonal: drew %s, %.2f um wide" $cell [expr {[dict get $result width] * 0.005}]]
+    set line [format "zonal: drew %s, %.2f um wide" $cell [expr {[dict get $result width] * 0.005}]]
+    set extra [expr {([dict get $result width] - [dict get $result least]) * 0.005 \
+        / [dict get $template site_width]}]
+    if {$extra > 0} {
+        append line [format ", %d sites past its columns" [expr {round($extra)}]]
+    }
+    puts $line
 } message]} {
     puts stderr "zonal draw: $message"
     exit 1

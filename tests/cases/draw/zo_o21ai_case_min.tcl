@@ -1,0 +1,5 @@
+# zo_o21ai_case at minimum sizes: nfets 1 x 0.42/0.15 um, pfets 1 x 0.42 um
+
+decision zo_o21ai_case -source sweep
+size n -fingers 1 -finger_width 0.42 -length 0.15
+size p -fingers 1 -finger_width 0.42 -length 0.15
