@@ -13,8 +13,7 @@ found it.
 ===============
 
 The first review worked revision 1 with short schematic ngspice runs at tt,
-and a study of revision 2 found R10. Its findings are listed in the following
-table.
+and a study of revision 2 found R10. The findings are listed below.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -33,11 +32,9 @@ R3   No nfet total from 0.53 to 0.83 um fits   high      Finger count and width 
 R4   A pull-up that starts at 1.0 um rises in  high      A feasibility phase grows every     ``search-phase-1`` (feasible in
      276 ps against a 60.3 ps bound, and                 group of a failing network by       4 steps) and ``search-phase-2``
      every neighbour is rejected.                        1.25 times, for at most 20 steps.   (mended in one move).
-R5   Loading the combined models takes 4.3 to  high      A model subset, ss only after tt,   tests/models.test.
-     7 s a process, so the 200-evaluation cap            relative steps, 80 evaluations,     ``make reference`` printed 112
-     comes to about 83 minutes for four                  and a memory of sizes.              evaluations in 677 s on 2 cores,
-     cells.                                                                                  and ``make size`` waits for
-                                                                                             ``loop:descent``.
+R5   Loading the combined models takes 4.3 to  high      A model subset, ss only after tt,   tests/models.test; ``make
+     7 s a process, so the 200-evaluation cap            relative steps, 80 evaluations,     reference`` took 677 s on 2
+     comes to about 83 min for four cells.               and a memory of sizes.              cores (``loop:descent``).
 R6   zo_majn_1 with 17.4 um pfets extracts to  medium    The table size is set from a timed  The characteriser prints its
      about 120 devices, and a 7 by 7 table               run of the widest extracted cell.   time in CI. A timed run of
      takes about 23 minutes per corner.                                                      zo_majn_1 took 48 s and 46 s a
@@ -61,8 +58,8 @@ R10  The least-cost reference is the fastest   high      The reference is chosen
 2. Second review
 ================
 
-The cases of the second review, of revision 2, were found by reading the
-architecture and the specification. They are listed in the following table.
+The second review found its cases in revision 2 by reading the architecture
+and the specification. They are listed below.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -78,8 +75,7 @@ architecture and the specification. They are listed in the following table.
 3. Found while drawing
 ======================
 
-Two faults found while the first layout generator was built are listed in the
-following table.
+Two faults were found while the first layout generator was built.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -96,7 +92,7 @@ F2   A stack of several fingers repeats its    high      A stack of f fingers is
 =================================
 
 A review round on the first generator worked cases in scratch copies and
-stopped at five faults, which are listed in the following table.
+stopped at five faults.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -121,10 +117,9 @@ G5   The least-area reference moved to         medium    A length is out unless 
 5. Review of revision 3
 =======================
 
-The findings of revision 3 come from the first two cells, the second review and
-two studies (S1, P1, C1 to C3, E1), and from its own review, which worked cases
-by hand against the kit's rules (H1 to H5). They are listed in the following
-table.
+The findings of revision 3 come from the first two cells, the second review
+and two studies (S1, P1, C1 to C3, E1), and from its own review, which worked
+cases by hand against the kit's rules (H1 to H5). They are listed below.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -168,8 +163,7 @@ E1   With wire resistance zo_majn_1 was up to  high      ``parasitics = "rc"``, 
 6. Found while characterising
 =============================
 
-Four faults found while the characteriser and the benches were built are
-listed in the following table.
+Four faults were found while the characteriser and the benches were built.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -191,8 +185,8 @@ D4   At ss signoff's fo4 run read zo_majn_1's  low       None. The 0.2 to 0.3% l
 7. Review of the characterisation
 =================================
 
-A review round on the characterisation ran it on a clean clone and planted
-small bugs in scratch copies. Its findings are listed in the following table.
+A review round ran the characterisation on a clean clone and planted small
+bugs in scratch copies.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -226,8 +220,7 @@ K8   A measure past its transient's stop       low       ``zonal::spice::run`` r
 =================================
 
 Before generator revision 3 was built, a review round worked its cases with
-gencell probes and signoff's drc and stopped at the seven faults of the
-following table.
+gencell probes and signoff's drc and stopped at the seven faults below.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -249,17 +242,18 @@ V5   gencell's 0.29 um diffusion ends reach    medium    ``diff_extension 0.14``
      0.43 um.                                            generator, section 3).
 V6   A listing-order walk of the n band gave   medium    Both odd ends and directions are    tests/order.test and
      gates A B C A B, which no p band path               tried, and the narrowest drawable   ``layout-join-1`` to
-     holds.                                              alignment wins.                     ``layout-join-4``.
-V7   An input pin reached a routing track      low       Partly fixed. Any pad of the input  tests/access.test, both cells
-     only by chance.                                     may take the nearest free track,    plain and mirrored.
-                                                         but pads are not placed for pins.
+     holds.                                              alignment wins.                     ``layout-join-10``.
+V7   An input pin reached a routing track      low       The cell's shift against the        tests/access.test, both cells
+     only by chance.                                     tracks is searched with its width,  plain and mirrored, and the
+                                                         and columns are pushed apart where  ``draw-sweep`` cases (row T3).
+                                                         no shift serves.
 ===  ========================================  ========  ==================================  ================================
 
 9. Found while building generator revision 3
 ============================================
 
 Running signoff's drc and lvs on the cells and cases of generator revision 3
-found the faults listed in the following table.
+found five faults.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -269,9 +263,10 @@ W1   Pads 0.635 um apart leave a 0.265 um NPC  medium    Such pads are pushed to
 W2   Neighbours of two widths broke poly.7 at  medium    The wider finger holds the          ``layout-kinds-3`` and
      a bare end or poly.4 at a shared                    contact, and the pair stands        ``layout-place-7``.
      contact.                                            0.49 um apart at L = 0.15 um.
-W3   The n band holds one met1 level, and      high      Nets of both bands rise through a   lvs on the sized mirror, and the
-     with two or more C fingers both n2 and Y            landing at 0.775 um, and an order   listed miss
-     need it.                                            that does not fit is refused.       ``draw-case-zo_majn_1_crowded``.
+W3   The n band holds one met1 level, and      high      Nets of both bands rise through a   lvs on the sized mirror, and
+     with two or more C fingers both n2 and Y            landing at 0.775 um, and a          ``draw-case-zo_majn_1_crowded``
+     need it.                                            crossing that finds no room is      (5.52 um, doc/probes/sweep.txt).
+                                                         given it by widening (row T3).
 W4   At 39.56 um the sized mirror lies more    medium    None, because no cell has a tap of  The drc run of Layout generator,
      than 15 um from the taps (LU.2, LU.3).              its own (the architecture,          section 9, and row L8.
                                                          section 2.3).
@@ -283,7 +278,7 @@ W5   A string of two finger widths breaks      low       Such a string is refuse
 ========================================
 
 Building the first half of the sizing loop and running ``make reference``
-found the faults listed in the following table.
+found eight faults.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -317,8 +312,8 @@ L8   Under Ln 0.5 um zo_majn_1's rise ratio    medium    signoff's drc checks ev
 ============================================
 
 A review round on the evaluation settings that depart from the architecture,
-section 4, stopped at five faults. Its fixes came after the round and were not
-put back to it. The faults are listed in the following table.
+section 4, stopped at the five faults below. Its fixes came after the round
+and were not put back to it.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -342,8 +337,7 @@ M5   At 1e-12 state 1 read +7.9e-14 A on VPWR  medium    Every sleep state runs 
 ========================
 
 The review of revision 4 worked its cases from the kit's LEF, the flow's
-scripts and signoff's manual, and stopped at five serious faults and three
-moderate ones. They are listed in the following table.
+scripts and signoff's manual, and stopped at the eight faults below.
 
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
@@ -352,11 +346,11 @@ B1   The flow's remove_buffers deletes         high      Every library cell is d
      zo_buf_4 and zo_buf_16 from the block.              and master counts are checked (the
                                                          architecture, section 10).
 B2   A met2 join across a double-height        high      The halves join in li1, and no      Double height is not built yet
-     middle rail meets a power-grid via                  met2 comes within 0.5 um of a       (``cell:zo_clkbuf_16``).
-     landing in about 7% of positions.                   rail's centre line (the             Generator change in progress
-     Single-height met2 gate joins on the low            architecture, section 6.6).         under the third review's
-     and high levels lie within 0.5 um of a                                                  repairs; the test is named when
-     rail's centre line.                                                                     it lands.
+     middle rail meets a power-grid via                  met2 comes within 0.5 um of a       (``cell:zo_clkbuf_16``). For
+     landing in about 7% of positions.                   rail's centre line (the             single height, ``joins-majn``,
+     Single-height met2 gate joins on the low            architecture, section 6.6). Joins   ``joins-levels`` and
+     and high levels lie within 0.5 um of a              take five levels from 0.75 to       ``layout-join-10``.
+     rail's centre line.                                 2.13 um.
 B3   The pre-extraction fault changes zonal/,  high      Figures are compared first and      Not built yet (sizing loop,
      so replay refuses on the hash before the            hashes last (the architecture,      part 2).
      figures.                                            section 5.4).
@@ -365,10 +359,8 @@ B4   A redraw leaves an orphaned device        high      Each cell is drawn in i
      commits.                                            copied (the architecture,           ``flow-1.7`` (a stale subcell
                                                          section 1).                         is not committed).
 B5   Unit tests took 396 s against 4 minutes,  high      Resistors below 1 ohm are merged    Not built yet (sizing loop,
-     and the characteriser stalls at 1e-15 on            for every simulation, and the       part 2).
-     milliohm resistors.                                 budget lines are set for eleven
-                                                         cells (the architecture,
-                                                         sections 4 and 14).
+     and the characteriser stalls at 1e-15 on            for every simulation, and budgets   part 2).
+     milliohm resistors.                                 are set for eleven cells.
 B6   Staggered taps leave about 27.1 um in a   medium    A width invariant at the run        Not built yet (sizing loop,
      row and 13.3 um in a row pair, less than            between taps (the architecture,     part 2).
      the latch-up rules allow.                           section 5.1).
@@ -377,4 +369,36 @@ B7   With SYNTH_NETLIST_FILES every flow step  medium    The block target is a s
 B8   The sums are registered, so a delay to    medium    The bench ends at the D pin of      Not built yet (the proof block).
      the sum[7] port measures the clock.                 sum[7]'s register (the
                                                          architecture, section 9).
+===  ========================================  ========  ==================================  ================================
+
+13. Third review
+================
+
+The third review ran the project as a new user would, on a fresh clone on 2
+cores, and drew topologies written outside the project. Its findings, and
+those made while repairing them, are listed below.
+
+===  ========================================  ========  ==================================  ================================
+#    Failing case                              Severity  Fix                                 Test or run
+===  ========================================  ========  ==================================  ================================
+T1   Every target was phony, so ``make test``  medium    Each cell's views, netlist and      ``flow-2.1`` (``make -q`` after
+     after ``make`` characterised zo_majn_1              Liberty per corner are file         the main job), ``flow-2.2`` and
+     again (217 s of 12 min 52 s).                       targets of their own sources.       ``flow-2.3`` (one touched
+                                                                                             topology).
+T2   ``make`` ran its four Liberty jobs one    medium    The Makefile runs on every core     CI's main job time on 2 cores.
+     after another (231 s on 2 cores).                   unless ``-j`` is given.
+T3   Every minimum gate of three or more       high      Shift and width are searched        ``draw-sweep`` cases and
+     inputs was refused: no gate pad reaches             together, up to four sites, and     ``draw-widen-1``; signoff's drc
+     a routing track.                                    columns are pushed apart where no   and lvs in ``draw-signoff``.
+                                                         shift serves.
+T4   A wide three-high pfet stack was          medium    Five met2 levels and a search with  ``layout-join-5`` to ``-8``;
+     refused: no met2 level is free for its              backtracking. Joins that cross,     ``draw-sweep-refused`` and the
+     join.                                               as in A B C C B A, stay refused.    listed miss of the random NOR4.
+T5   Two random-size two-and-two OR-AND-       medium    Crossings are given room by the     ``draw-sweep-zo_o22ai_case_``
+     inverts were refused for their joins or             widening of row T3.                 ``random_1`` and ``_2``, and
+     Y's crossing.                                                                           doc/probes/sweep.txt.
+T6   The shift search planned 24,510 plans     low       Shifts that give the same pin       ``draw-sweep-zo_o22ai_case_``
+     for one o22ai, 57 s a draw.                         tracks are planned once a width.    ``random_1`` (2 s a draw).
+T7   This record had grown to 1,206 lines.     low       One table per review, design text   This record.
+                                                         in the design notes.
 ===  ========================================  ========  ==================================  ================================

@@ -165,6 +165,19 @@ between the poly contacts' NPC and the rule asks 0.27 um, so two pads 0.63 to
 0.64 um apart are pushed to 0.64 um. The first finger keeps 0.135 um from the
 cell side, half the diffusion spacing.
 
+A cell's width is the least whole number of sites that holds its columns
+once the cell is moved right far enough for its pins (section 8). Where a
+pin, a join or a crossing finds no room at that width, the cell is widened
+one site at a time, up to four sites past its columns' own width, before the
+candidate is refused. The width and the shift are searched together: every
+shift of the cell against the routing tracks is tried at each width, the
+narrowest width wins and then the least shift. Where no shift and width
+serve, the columns right of the place that found no room are pushed further
+right, 0.23 um at a time and again at each next place that finds none, as
+long as the cell stays within the four sites. A refusal names the pin, gate
+or net that found no room, and ``zonal draw`` reports how many sites past its
+columns a cell was drawn.
+
 6. Gates
 ========
 
@@ -174,12 +187,39 @@ the gate row, and every run carries one pad: a 0.17 um licon in poly 0.27 um
 wide and 0.33 um tall, under li1 0.33 um wide and 0.17 um tall, on its column
 or between its first two columns. Pads of one net with no other pad between
 them are joined in li1 along the row. A net left in several such clusters is
-joined in met2, with an mcon and a via1 on one pad of each cluster, on the
-gate row where the bar passes over no other joined net's via stack, else over
-the n band or the p band, reached by met2 stubs from the row. Three joins
-that interleave are refused with the net named. Gates are never joined in
-met1, because a met1 join along the gate row covered another input's only pin
-and OpenROAD's detailed router then found no access point (DRT-0073).
+joined in met2, with an mcon and a via1 on one pad of each cluster. Gates are
+never joined in met1, because a met1 join along the gate row covered another
+input's only pin and OpenROAD's detailed router then found no access point
+(DRT-0073).
+
+A join runs on one of five met2 levels, listed in the following table. The
+row level is as tall as the via landings and may not pass over another
+joined net's via stack. The other levels are 0.14 um bars reached by 0.14 um
+stubs from each via landing, packed at met2 width and spacing from the
+landings. No met2 comes within 0.5 um of a rail's centre line, because the
+block's power grid lands met1-to-met4 via stacks on met2 over every rail
+where a strap crosses it (the architecture, section 6.6), so only one level
+fits under the row.
+
+======  ==========  ==================
+Level   Centre, um  met2, um
+======  ==========  ==================
+row     1.16        1.03 to 1.29
+low     0.82        0.75 to 0.89
+mid     1.50        1.43 to 1.57
+high    1.78        1.71 to 1.85
+top     2.06        1.99 to 2.13
+======  ==========  ==================
+
+A bar keeps met2 spacing from other bars on its level and from other nets'
+stubs that pass through it on their way to a farther level. The levels are
+chosen by a depth-first search with backtracking, nets in the order of their
+first cluster along the row and levels in the order of the table, so one
+input always gives one layout. Where no assignment exists, the deepest net
+that the search could not place is named. Three joins each of which has a
+via stack inside both others' spans cannot be drawn: at most one of them can
+go under the row, and of two above it the outer one's stubs would pass the
+inner one's bar.
 
 7. Wiring
 =========
@@ -195,27 +235,28 @@ vertical, placed at one of its own contacts where it can, else at the free
 place nearest to its n contacts. Where that vertical stands less than
 0.14 um from one of the net's own n mcons, the track is drawn at full height
 between them, because the thin part would leave a notch narrower than met1.2
-allows. Where the track is taken, the net rises
-from each n contact instead: an mcon at 0.775 um, 0.14 um above the track's
-thin part and 0.14 um under the via stacks, lands it, and the landing may
-step sideways to a vertical that clears them. Every vertical ends on the p
-inner track, where the net's p contacts join it, and keeps clear of the via
-stacks, of each input pin's track and of the other verticals; a crossing
-that finds no room widens the cell by up to two sites before the candidate
-is refused. A net whose contacts lie only in the p band takes the p outer
-track, or the p inner track if the outer one is taken.
+allows. Where the track is taken, the net rises from each n contact instead:
+an mcon at 0.775 um, 0.14 um above the track's thin part and 0.14 um under
+the via stacks, lands it, and the landing may step sideways to a vertical
+that clears them. Every vertical ends on the p inner track, where the net's
+p contacts join it, and keeps clear of the via stacks, of each input pin's
+track and of the other verticals. A crossing that finds no room is mended by
+widening (section 5). A net whose contacts lie only in the p band takes the
+p outer track, or the p inner track if the outer one is taken.
 
 8. Pins
 =======
 
 Inputs are labelled on their gate pads, widened in li1 over the nearest
 routing track (x = 0.23 + 0.46 k um) where the neighbouring pads leave room.
-Every pad of an input is tried, and an input that no pad brings to a track is
-refused with its name. Pad positions are not chosen for the pins, so a pin
-reaches a track only where the columns happen to allow it.
+Every pad of an input is tried. Pads of different gates stand 0.5 um apart
+at the least, against the tracks' 0.46 um, so a row of single pads drifts
+0.04 um a pad against the tracks, and a pad whose neighbours are that close
+reaches a track only within 0.08 um of it. The cell's shift against the
+tracks is therefore searched with its width (section 5), and columns are
+pushed apart where no shift serves.
 The output is labelled on one of its contact strips, widened in li1 over a
-routing track as far as the band's other strips allow. The cell is moved right
-only where no strip reaches a track, and only as far as that needs.
+routing track as far as the band's other strips allow.
 tests/access.test places each cell alone, plain and mirrored, and routes every
 pin to a port with OpenROAD's detailed router on the sky130hd platform. Port
 numbers follow the schematic: inputs, outputs, VGND, VNB, VPB, VPWR. VPB is
@@ -228,9 +269,10 @@ as in the kit.
 The cells below were drawn at the sizes listed. zo_inv_1 was committed at its
 start sizes until the reference search chose Ln = 2.0 um (Sizing loop,
 section 6). The committed cells passed signoff's drc, abutment, lvs, pex, lef and
-original checks under ``make test`` on this revision, and the test cases under
-tests/cases/draw passed signoff's drc and lvs in scratch copies of the project
-that drew them as the library's decisions.
+original checks under ``make test`` on this revision, and every decision under
+tests/cases/draw was checked with signoff's drc, lvs, abutment and lef by
+doc/probes/sweep.sh (doc/probes/sweep.txt), where all passed but the sized
+mirror's drc.
 
 =============================  ==========  ===================  ===========================
 Cell, decision                 Width, um   First generator, um  Sizes, fingers x W/L um
@@ -241,6 +283,8 @@ zo_majn_1, committed           6.90        9.66                 n 1 x 0.5/1.0, p
 zo_inv_1, balanced at Ln 2.0   3.22                             n 1 x 0.42/2.0, p 2 x 0.5/0.15
 zo_majn_1, study (S1)          9.20                             n 1 x 0.53/0.15, p 4 x 0.79/0.15
 zo_majn_1, nab stacked         9.66                             as committed, nab -stack 2
+zo_majn_1, crowded             5.52                             n 3 x 0.61/0.15, p 1 and
+                                                                3 x 0.83/0.15
 zo_majn_1, sized mirror        39.56                            n 3 x 0.56 and 4 x 0.52/1.0,
                                                                 p 9 and 15 x 0.6/0.15
 =============================  ==========  ===================  ===========================
@@ -265,15 +309,51 @@ places beside it, and no cell has a tap of its own (the architecture, section
 2.3). The study's sizes at four pfet strings are 9.20 um wide, about 2.5 times
 maj3_1.
 
-10. Not drawn yet
+10. Small gates
+===============
+
+Gates written apart from the library, with topologies in
+tests/cases/draw/cells, were drawn at minimum sizes (nfets 1 x 0.42/0.15 um,
+pfets 1 x 0.42 um), at medium sizes (nfets 1 x 0.52/0.5 um, pfets
+2 x 0.6 um), at wide sizes (nfets 2 x 0.61/1.0 um, pfets 4 x 0.83 um) and at
+three random sizes, and checked with signoff's drc, lvs, abutment and lef by
+doc/probes/sweep.sh, whose last run is kept in doc/probes/sweep.txt. Every
+cell that drew passed all four checks. Their widths are given in the
+following table, in um, beside the kit's cell of drive 1.
+
+=======  =======  ======  =======  ==========  ======
+Gate     Minimum  Medium  Wide     Random      Kit _1
+=======  =======  ======  =======  ==========  ======
+nand2    1.84     2.76    5.98                 1.38
+nor2     1.84     2.76    6.90                 1.38
+nand3    2.30     3.68    9.66                 1.84
+nor3     2.30     4.14    refused              1.84
+nand4    2.76     4.60    12.88                2.30
+nor4     2.76     5.52    refused  refused     2.30
+a21oi    2.30     3.68    9.20                 1.84
+a22oi    3.22     5.06    12.88                2.76
+o21ai    2.30     3.68    9.66                 1.84
+o22ai    3.68     5.06    13.34    5.98, 8.28  2.30
+=======  =======  ======  =======  ==========  ======
+
+The random sizes are nfets 1 x 0.59/0.15 um and pfets 3 x 0.66 um for nor4,
+and nfets 1 x 0.42/0.15 um with pfets 3 x 0.73 um, and nfets 3 x 0.51/0.15 um
+with pfets 3 x 0.70 um, for o22ai. The minimum o22ai needs one site past its
+columns for Y's channel crossing, and the second random o22ai two. The kit's
+cells of drive 1 hold larger devices than these minimum sizes, so only their
+outlines compare.
+
+11. Not drawn yet
 =================
 
 The generator refuses, with a message, a double-height cell, a net that is
 both a gate and a source or drain (an inner node of a two-stage cell), a
-string over groups of different finger counts or widths, three gate joins
-that interleave, and a net whose met1 track is taken in every candidate.
-zo_xor2b_1, zo_mux2ib_1 and the double-height cells need the first two and
-stay on the pending list. tests/cases/draw/zo_majn_1_crowded.tcl (three
-fingers in nc and pc at L = 0.15 um and the widest bands) is refused because
-Y's crossing from its last n contact finds the n track's mcon on one side and
-two gate via stacks on the other; tests/draw.test keeps it as a listed miss.
+string over groups of different finger counts or widths, and joins that
+cross as described in section 6. zo_xor2b_1, zo_mux2ib_1 and the
+double-height cells need the first two and stay on the pending list. The
+wide three- and four-input NOR and the random four-input NOR are refused for
+their joins: their pull-up strings put the gates in the order A B C C B A
+(and A B C D D C B A for four inputs), so every gate's join has a via stack
+inside the others'. tests/draw.test keeps the random four-input NOR as a
+listed miss and the wide three-input NOR as the case that is refused with
+its gate named.
