@@ -3,11 +3,10 @@ Design review record
 ====================
 
 Each finding of the design reviews of zonal-sizer, and each fault found while
-building it, has one row in this record: the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. A row whose
-test is not built yet names the part that will build it or its key in
-signoff/pending. The figures of a failing case are those of the run that
-found it.
+building it, has one row: the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it, or else the part or the
+signoff/pending key that will build it. Figures are those of the run that
+found the fault.
 
 1. First review
 ===============
@@ -381,24 +380,20 @@ those made while repairing them, are listed below.
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
 ===  ========================================  ========  ==================================  ================================
-T1   Every target was phony, so ``make test``  medium    Each cell's views, netlist and      ``flow-2.1`` (``make -q`` after
-     after ``make`` characterised zo_majn_1              Liberty per corner are file         the main job), ``flow-2.2`` and
-     again (217 s of 12 min 52 s).                       targets of their own sources.       ``flow-2.3`` (one touched
-                                                                                             topology).
+T1   Every target was phony, so ``make test``  medium    Each cell's views, netlist and      ``flow-2.1`` (``make -q``) and
+     after ``make`` characterised zo_majn_1              Liberty per corner are file         ``flow-2.2``, ``flow-2.3`` (one
+     again (217 s of 12 min 52 s).                       targets of their own sources.       touched topology).
 T2   ``make`` ran its four Liberty jobs one    medium    The Makefile runs on every core     CI's main job time on 2 cores.
      after another (231 s on 2 cores).                   unless ``-j`` is given.
-T3   Every minimum gate of three or more       high      Shift and width are searched        ``draw-sweep`` cases and
-     inputs was refused: no gate pad reaches             together, up to four sites, and     ``draw-widen-1``; signoff's drc
-     a routing track.                                    columns are pushed apart where no   and lvs in ``draw-signoff``.
-                                                         shift serves.
+T3   Every minimum gate of three or more       high      Shift and width are searched up to  ``draw-sweep``, ``draw-widen-1``
+     inputs was refused: no gate pad reaches             four sites, and columns are pushed  and ``draw-signoff`` (signoff's
+     a routing track.                                    apart where no shift serves.        drc and lvs).
 T4   A wide three-high pfet stack was          medium    Five met2 levels and a search with  ``layout-join-5`` to ``-8``;
      refused: no met2 level is free for its              backtracking. Joins that cross,     ``draw-sweep-refused`` and the
      join.                                               as in A B C C B A, stay refused.    listed miss of the random NOR4.
-T5   Two random-size two-and-two OR-AND-       medium    Crossings are given room by the     ``draw-sweep-zo_o22ai_case_``
-     inverts were refused for their joins or             widening of row T3.                 ``random_1`` and ``_2``, and
-     Y's crossing.                                                                           doc/probes/sweep.txt.
+T5   Two random-size two-and-two OR-AND-       medium    Crossings get room by the widening  ``draw-sweep-zo_o22ai_case_``
+     inverts were refused (join or crossing).            of row T3.                          ``random_1`` and ``_2``.
 T6   The shift search planned 24,510 plans     low       Shifts that give the same pin       ``draw-sweep-zo_o22ai_case_``
      for one o22ai, 57 s a draw.                         tracks are planned once a width.    ``random_1`` (2 s a draw).
-T7   This record had grown to 1,206 lines.     low       One table per review, design text   This record.
-                                                         in the design notes.
+T7   This record had grown to 1,206 lines.     low       One table per review.               This record.
 ===  ========================================  ========  ==================================  ================================
