@@ -274,35 +274,42 @@ proc strip {net x} {
     return [dict create band n x $x net $net bottom 51 top 181]
 }
 
+# The output pin at a shift of the cell, from the reach of its strips
+proc pinAt {strips bridges shift} {
+    zonal::layout::output_at [zonal::layout::output_reach $strips $bridges Y] $shift $::rows
+}
+
 test layout-pin-1 "a strip on a track needs no shift" -body {
-    zonal::layout::output_pin [list [strip VGND 142] [strip Y 230] [strip n1 318]] {} Y $rows
-} -result {0 {230 213 247 51 181}}
+    pinAt [list [strip VGND 142] [strip Y 230] [strip n1 318]] {} 0
+} -result {230 213 247 51 181}
 
 test layout-pin-2 "a strip near a track is widened over it, the track on the right" -body {
-    zonal::layout::output_pin [list [strip VGND 118] [strip Y 214] [strip n1 340]] {} Y $rows
-} -result {0 {230 197 247 51 181}}
+    pinAt [list [strip VGND 118] [strip Y 214] [strip n1 340]] {} 0
+} -result {230 197 247 51 181}
 
 test layout-pin-3 "a strip near a track is widened over it, the track on the left" -body {
-    zonal::layout::output_pin [list [strip VGND 90] [strip Y 246] [strip n1 342]] {} Y $rows
-} -result {0 {230 213 263 51 181}}
+    pinAt [list [strip VGND 90] [strip Y 246] [strip n1 342]] {} 0
+} -result {230 213 263 51 181}
 
-test layout-pin-4 "a boxed strip takes the least shift, neighbours in either order" -body {
-    set left  [zonal::layout::output_pin [list [strip VGND 105] [strip Y 201] [strip n1 297]] {} Y $rows]
-    set right [zonal::layout::output_pin [list [strip n1 105] [strip Y 201] [strip VGND 297]] {} Y $rows]
-    list [lindex $left 0] [lindex $right 0]
-} -result {1 1}
+test layout-pin-4 "a boxed strip reaches no track unshifted and one a unit over, neighbours in either order" -body {
+    set left  [list [strip VGND 105] [strip Y 201] [strip n1 297]]
+    set right [list [strip n1 105] [strip Y 201] [strip VGND 297]]
+    list [pinAt $left {} 0] [pinAt $right {} 0] \
+        [expr {[pinAt $left {} 1] ne ""}] [expr {[pinAt $right {} 1] ne ""}]
+} -result {{} {} 1 1}
 
-test layout-pin-5 "of two output strips the one needing less shift wins" -body {
-    zonal::layout::output_pin [list [strip VGND 105] [strip Y 201] [strip n1 297] [strip Y 500]] {} Y $rows
-} -result {0 {506 483 523 51 181}}
+test layout-pin-5 "of two output strips the first that reaches a track wins" -body {
+    pinAt [list [strip VGND 105] [strip Y 201] [strip n1 297] [strip Y 500]] {} 0
+} -result {506 483 523 51 181}
 
 test layout-pin-6 "a bridge of another net bounds the reach like a strip" -body {
-    zonal::layout::output_pin [list [strip VGND 105] [strip Y 201]] {{n 297 330 51 181}} Y $rows
-} -result {1 {229 184 246 51 181}}
+    list [pinAt [list [strip VGND 105] [strip Y 201]] {{n 297 330 51 181}} 0] \
+        [pinAt [list [strip VGND 105] [strip Y 201]] {{n 297 330 51 181}} 1]
+} -result {{} {229 184 246 51 181}}
 
-test layout-pin-7 "an output with no strip is refused" -body {
-    zonal::layout::output_pin [list [strip VGND 110]] {} Y $rows
-} -returnCodes error -result "output Y has no contact"
+test layout-pin-7 "an output with no strip has no reach" -body {
+    zonal::layout::output_reach [list [strip VGND 110]] {} Y
+} -result {}
 
 # ------------------------------------------------------------------------------
 # Channel crossings

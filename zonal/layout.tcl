@@ -326,7 +326,7 @@ proc zonal::layout::design_at {columns bridges runs outlines output shift pin wi
 proc zonal::layout::draw {topo decision template} {
     variable cut
     variable alignment_limit
-    variable spread_step
+    variable widen_limit
 
     set t [template_units $template]
     set cell [dict get $topo name]
@@ -391,7 +391,6 @@ proc zonal::layout::draw {topo decision template} {
     # The narrowest candidate whose gate joins can be drawn wins, the first
     # on a tie.  A candidate that finds no room for a pin or a crossing is
     # kept, with the place that it named, for a second pass.
-    variable widen_limit
     set site [dict get $t site_width]
     set best ""
     set refusal ""

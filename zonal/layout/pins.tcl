@@ -134,15 +134,3 @@ proc zonal::layout::output_at {reaches shift t} {
     }
     return ""
 }
-
-# The least shift of the cell that brings a routing track within reach of
-# one of the output's strips, and the pin at that shift.
-proc zonal::layout::output_pin {strips bridges net t} {
-    set reaches [output_reach $strips $bridges $net]
-    if {![llength $reaches]} { error "output $net has no contact" }
-    for {set shift 0} {$shift < [dict get $t site_width]} {incr shift} {
-        set pin [output_at $reaches $shift $t]
-        if {$pin ne ""} { return [list $shift $pin] }
-    }
-    error "output $net: no contact strip reaches a routing track"
-}
