@@ -22,8 +22,8 @@ MAKEFLAGS += -j$(shell nproc)
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all setup size reference views models extract liberty benches update-views \
-        test unit signoff check-access check-cost clean force
+.PHONY: all setup sizing size reference replay search views models extract liberty benches \
+        update-views test unit signoff check-access check-cost check-replay clean force
 
 # ------------------------------------------------------------------------------
 # What each step is made from
@@ -39,6 +39,7 @@ NETLISTER     := zonal/netlist.tcl zonal/strings.tcl zonal/tables.tcl
 SIMULATOR     := zonal/spice.tcl zonal/models.tcl config/corners.tcl
 CHARACTERISER := zonal/liberty.tcl config/characterise.tcl $(SIMULATOR)
 BENCHER       := zonal/bench.tcl $(SIMULATOR)
+LOOP          := bin/zonal signoff/zonal.limits.toml $(shell find zonal config -type f)
 
 DRAWN    = $(BUILD)/draw/$(1)/$(1).mag $(BUILD)/views/lef/$(1).lef \
            $(BUILD)/views/gds/$(1).gds $(BUILD)/views/cdl/$(1).cdl
@@ -56,7 +57,7 @@ FO4         := $(BUILD)/benches/fo4.sp
 # Main job
 # ------------------------------------------------------------------------------
 
-all: size views liberty benches
+all: sizing replay search views liberty benches
 
 setup: $(BUILD)/stamps/setup
 
@@ -64,13 +65,12 @@ $(BUILD)/stamps/setup: bin/setup
 	bin/setup
 	@mkdir -p $(@D) && touch $@
 
-# zo_inv_1's decision comes from the reference search, which runs outside
-# the main job, so its committed copy is taken unless `make reference` has
-# written a newer one since.  Cells that are not searched yet take their
-# topologies' start sizes.
-SEARCHED := zo_inv_1
+# The committed decisions are taken unless `make reference size` has written
+# newer ones since.  Cells that are not searched yet take their topologies'
+# start sizes.
+SEARCHED := $(filter zo_inv_1 zo_majn_1,$(CELLS))
 
-size: $(CELLS:%=$(BUILD)/sizing/%.tcl)
+sizing: $(CELLS:%=$(BUILD)/sizing/%.tcl)
 
 $(SEARCHED:%=$(BUILD)/sizing/%.tcl): $(BUILD)/sizing/%.tcl: views/sizing/%.tcl
 	@mkdir -p $(@D)
@@ -79,6 +79,29 @@ $(SEARCHED:%=$(BUILD)/sizing/%.tcl): $(BUILD)/sizing/%.tcl: views/sizing/%.tcl
 $(patsubst %,$(BUILD)/sizing/%.tcl,$(filter-out $(SEARCHED),$(CELLS))): $(BUILD)/sizing/%.tcl: \
         cells/%.tcl $(READER) | $(BUILD)/stamps/setup
 	$(ZONAL) start $* $@
+
+# Every committed decision is evaluated once against its trace, and then its
+# inputs are compared with the files as they are.
+replay: $(SEARCHED:%=$(BUILD)/replay/%.txt)
+
+$(BUILD)/replay/zo_inv_1.txt: cells/zo_majn_1.tcl
+$(BUILD)/replay/zo_majn_1.txt: $(BUILD)/sizing/zo_inv_1.tcl
+
+$(SEARCHED:%=$(BUILD)/replay/%.txt): $(BUILD)/replay/%.txt: views/sizing/%.tcl doc/traces/%.csv \
+        cells/%.tcl $(MODELS) $(LOOP)
+	$(ZONAL) replay $* views/sizing/$*.tcl doc/traces/$*.csv $@
+
+# One small cell is searched from an infeasible start in every run, and its
+# decision is held to the committed one.
+CI_CELL  := zo_invs_case
+CI_COUNT := 30
+
+search: $(BUILD)/search/$(CI_CELL).tcl
+
+$(BUILD)/search/$(CI_CELL).tcl: tests/cases/search/$(CI_CELL).tcl $(BUILD)/sizing/zo_inv_1.tcl \
+        $(MODELS) $(LOOP)
+	$(ZONAL) size $(CI_CELL) tests/cases/search/$(CI_CELL).tcl $(BUILD)/sizing/zo_inv_1.tcl \
+	    $@ $(BUILD)/size/$(CI_CELL) $(CI_COUNT)
 
 # ------------------------------------------------------------------------------
 # Reference search, outside the main job
@@ -99,6 +122,26 @@ reference: models
 
 length-%: force
 	$(ZONAL) balance $* $(BUILD)/size/zo_inv_1/L$*
+
+# The descent of every library cell under the reference in build/sizing,
+# at most SIZE_COUNT evaluations a cell, one cell a job.
+SIZED      := $(filter-out zo_inv_1,$(SEARCHED))
+SIZE_COUNT := 80
+
+ifneq ($(filter reference,$(MAKECMDGOALS)),)
+size: reference
+else
+size: $(BUILD)/sizing/zo_inv_1.tcl
+endif
+
+size: models
+	@start=$$(date +%s); \
+	$(MAKE) -j$(JOBS) $(SIZED:%=size-%); status=$$?; \
+	echo "time size: $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; exit $$status
+
+size-%: force
+	$(ZONAL) size $* cells/$*.tcl $(BUILD)/sizing/zo_inv_1.tcl $(BUILD)/sizing/$*.tcl \
+	    $(BUILD)/size/$* $(SIZE_COUNT)
 
 # ------------------------------------------------------------------------------
 # Views
@@ -150,10 +193,23 @@ $(BUILD)/models/%.spice: $(KIT_MODELS) zonal/models.tcl config/corners.tcl bin/z
 # One cell a run, each with a report folder of its own
 extract: $(EXTRACTED)
 
+# signoff extract copies the netlist that library.extracted names instead of
+# running Magic, so the rc netlist is extracted under a copy of the
+# configuration without that key, and its first line is checked.  Resistors
+# below 1 ohm are then merged into their nodes.
 define cell_extract
-$(BUILD)/extracted/$(1).spice: $(BUILD)/draw/$(1)/$(1).mag $(BUILD)/views/cdl/$(1).cdl \
+$(BUILD)/extracted/rc/$(1).spice: $(BUILD)/draw/$(1)/$(1).mag $(BUILD)/views/cdl/$(1).cdl \
         signoff/zonal.toml | $(MAG_STAMP)
-	signoff extract signoff/zonal.toml $(1) -j 1 --out $(BUILD)/signoff/extract/$(1)
+	@mkdir -p $$(@D)
+	sed '/^extracted *=/d' signoff/zonal.toml > $(BUILD)/extracted/rc/$(1).toml
+	signoff extract $(BUILD)/extracted/rc/$(1).toml $(1) -j 1 --out $(BUILD)/signoff/extract/$(1) \
+	    --to $(BUILD)/extracted/rc
+	@head -1 $$@ | grep -qx '\* $(1), extracted by Magic' || \
+	    { echo "$$@ was not extracted by Magic"; rm -f $$@; exit 1; }
+
+$(BUILD)/extracted/$(1).spice: $(BUILD)/extracted/rc/$(1).spice bin/zonal zonal/evaluate.tcl \
+        zonal/bench.tcl zonal/spice.tcl
+	$(ZONAL) merge $(1) $$< $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_extract,$(cell))))
 
@@ -196,6 +252,15 @@ update-views:
 	    cp $(BUILD)/size/zo_inv_1/trace.csv doc/traces/zo_inv_1.csv && \
 	    cp $(BUILD)/size/zo_inv_1/evaluations.csv doc/traces/zo_inv_1_evaluations.csv || exit 1; \
 	fi
+	for cell in $(SIZED) $(CI_CELL); do \
+	    if [ -e $(BUILD)/size/$$cell/trace.csv ]; then \
+	        cp $(BUILD)/size/$$cell/trace.csv doc/traces/$$cell.csv || exit 1; \
+	    fi; \
+	done
+	if [ -e $(BUILD)/search/$(CI_CELL).tcl ]; then \
+	    mkdir -p tests/cases/search/sized && \
+	    cp -p $(BUILD)/search/$(CI_CELL).tcl tests/cases/search/sized/ || exit 1; \
+	fi
 	rm -rf $(BUILD)/views/verilog
 	$(MAKE) $(ALL_VERILOG)
 	cp -rp $(BUILD)/views/verilog views/verilog
@@ -228,6 +293,11 @@ check-cost:
 	@mkdir -p $(BUILD)
 	tclsh tests/cost.test 2>&1 | tee $(BUILD)/cost.txt
 	@grep -Eq 'Failed[[:space:]]+0$$' $(BUILD)/cost.txt
+
+# zo_inv_1's replay alone, for the pre-extraction fault
+check-replay: $(MODELS)
+	$(ZONAL) replay zo_inv_1 views/sizing/zo_inv_1.tcl doc/traces/zo_inv_1.csv \
+	    $(BUILD)/replay/check/zo_inv_1.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -58,3 +58,13 @@ param p_outer_track     2.225
 param min_finger_width  0.42
 param min_length        0.15
 param grid              0.005
+
+# ------------------------------------------------------------------------------
+# Runs between the block's taps, in sites
+# ------------------------------------------------------------------------------
+
+# The platform places a tap every 28 um in each row, staggered by 14 um
+# between rows, which leaves about 27.1 um in one row and 13.3 um in a row
+# pair.  A wider cell passes its own checks and has no legal place.
+param tap_run_sites         59
+param tap_run_sites_double  29

@@ -5,13 +5,15 @@
 1. Design
 =========
 
-Every cell is characterised on the netlist that ``signoff extract`` writes
-from its layout with wire resistance (``parasitics = "rc"``), which is the
-netlist that signoff's own checks simulate. One ngspice process for each cell
-and corner loads the corner's model subset once and runs every arc, side state
-and table entry, then the leakage states as operating points, on one thread.
-The Liberty file of each corner is written to build/views/lib/CORNER/ and
-committed under views/lib/ by ``make update-views``.
+Every cell is characterised on its merged netlist, build/extracted/CELL.spice,
+which ``zonal merge`` writes from the rc netlist of ``signoff extract``
+(``parasitics = "rc"``) with every resistor below 1 ohm merged and every
+capacitor kept, and which signoff's own checks simulate (``extracted``). One
+ngspice process for each cell and corner loads the corner's model subset once
+and runs every arc, side state and table entry, then the leakage states as
+operating points, on one thread. The Liberty file of each corner is written
+to build/views/lib/CORNER/ and committed under views/lib/ by ``make
+update-views``.
 
 The corners are those of the kit's own Liberty files, so that the two can be
 compared. They are set in config/corners.tcl and listed in the following
@@ -67,10 +69,10 @@ rows of the design review record that give their reasons.
 ================================  ==============================  =============
 Options                           Used by                         Record
 ================================  ==============================  =============
-gmin=1e-16 abstol=1e-15           every deck, and signoff's       row R9
-                                  [spice] (signoff/zonal.toml)
+gmin=1e-16 abstol=1e-15           every deck, the sizing loop's   rows R9, B5
+                                  included, and signoff's [spice]
+                                  (signoff/zonal.toml)
 reltol=1e-4 trtol=1 chgtol=1e-17  the characteriser, in addition  row D3
-gmin=1e-16 abstol=1e-12           the sizing loop's transients    rows L6, M2
 ================================  ==============================  =============
 
 Measures are parsed strictly, and ``zonal::spice::run`` refuses a deck whose

@@ -32,16 +32,16 @@ R4   A pull-up that starts at 1.0 um rises in  high      A feasibility phase gro
      276 ps against a 60.3 ps bound, and                 group of a failing network by       4 steps) and ``search-phase-2``
      every neighbour is rejected.                        1.25 times, for at most 20 steps.   (mended in one move).
 R5   Loading the combined models takes 4.3 to  high      A model subset, ss only after tt,   tests/models.test; ``make
-     7 s a process, so the 200-evaluation cap            relative steps, 80 evaluations,     reference`` took 677 s on 2
-     comes to about 83 min for four cells.               and a memory of sizes.              cores (``loop:descent``).
+     7 s a process, so the 200-evaluation cap            relative steps, 80 evaluations,     reference size`` prints its time
+     comes to about 83 min for four cells.               and a memory of sizes.              per cell.
 R6   zo_majn_1 with 17.4 um pfets extracts to  medium    The table size is set from a timed  The characteriser prints its
      about 120 devices, and a 7 by 7 table               run of the widest extracted cell.   time in CI. A timed run of
      takes about 23 minutes per corner.                                                      zo_majn_1 took 48 s and 46 s a
                                                                                              corner, so 7 by 7.
-R7   With zo_mux2ib_1's S and A0 exchanged,    high      ``make views`` draws from           Row H1. The others are not
-     or zo_majn_1's inner node cut, the                  committed decisions, and            planted yet
-     patched build fails, and that is no                 ``zonal replay`` catches the        (``fault:mux2ib_select_data_swap``,
-     catch.                                              pre-extraction fault.               ``fault:pre_extraction_netlist``).
+R7   With zo_mux2ib_1's S and A0 exchanged,    high      ``make views`` draws from           Row H1, and signoff's faults
+     or zo_majn_1's inner node cut, the                  committed decisions, and ``zonal    check for the pre-extraction
+     patched build fails, and that is no                 replay`` catches the                fault. The mux fault is open.
+     catch.                                              pre-extraction fault.
 R8   Two runs of one Magic batch wrote .mag    high      Every cell and subcell gets         signoff's rebuilt check in CI,
      files that differ only in their                     ``cellname timestamp CELL 1``       and tests/rebuilt.test.
      timestamps.                                         before ``writeall force``.
@@ -133,8 +133,8 @@ P1   The first generator could not draw        high      Generator revision 3 (t
 C1   With an ideal ramp the study's mirror     high      The cost counts the energy and      ``search-cost-1`` and
      looks 0.31 times as slow as maj3_1 on A             delay of a zo_inv_1 before each     ``search-cost-2``, with
      falling, with a real driver 1.10 times.             input.                              ``bench:compare`` open.
-C2   Eleven cells at 80 evaluations of about   high      CI replays every decision and       Not built yet
-     4 s take 29 minutes on 2 cores.                     searches one small test cell.       (``loop:determinism``).
+C2   Eleven cells at 80 evaluations of about   high      CI replays every decision and       ``make``'s search of
+     4 s take 29 minutes on 2 cores.                     searches one small test cell.       zo_invs_case; CI's stage times.
 C3   0.214449 ns on one machine and            high      Views that repeat simulated         ``netlist-5.*`` and signoff's
      0.214451 ns on another are written                  figures are written from committed  rebuilt check. The datasheet is
      0.2144 and 0.2145.                                  figures.                            open (``view:datasheet``).
@@ -151,9 +151,9 @@ H3   The datasheet repeats fresh bench         medium    Bench reports are commi
 H4   Two pads in one transmission-gate column  high      Two different gates never share a   ``order-columns-never``.
      need about 1.08 um of channel against               column.                             zo_mux2ib_1 is open
      0.76 um.                                                                                (``cell:zo_mux2ib_1``).
-H5   Decisions under [[rebuilt]] fail on       medium    Only the test cell's decision is    Not built yet
-     every run, and their hashes miss the                rebuilt, and every decision hashes  (``loop:determinism``).
-     loop's code.                                        its inputs.
+H5   Decisions under [[rebuilt]] fail on       medium    Only the test cell's decision is    ``decision-6.*``,
+     every run, and their hashes miss the                rebuilt, and every decision hashes  ``replay-copy-*`` and the CI
+     loop's code.                                        its inputs.                         cell's rebuilt decision.
 E1   With wire resistance zo_majn_1 was up to  high      ``parasitics = "rc"``, and the      doc/probes/parasitics.sh, and
      16% slower in delay at tt than on a                 loop and the characteriser          signoff's arcs check, which
      capacitance-only netlist.                           simulate that netlist.              failed Liberty from c netlists.
@@ -296,8 +296,8 @@ L4   A level measured at the transient's last  medium    The transient runs one 
 L5   4 of 48 inverters (Ln 0.15 to 2.0 um)     high      The n track is drawn full height    ``search-drc-1``, and drc on
      failed met1.2, with Y's crossing 0.07 um            there.                              every balanced reference.
      from its own n mcon.
-L6   A zo_majn_1 transient reached 80 ps of    high      The loop's transients run at        The reference search's run
-     9.5 ns in 200 s at abstol 1e-15 and                 abstol 1e-12 (row M2).              times.
+L6   A zo_majn_1 transient reached 80 ps of    high      Fixed by row B5.                    ``merge-1``.
+     9.5 ns in 200 s at abstol 1e-15 and
      finished in 22 s at 1e-12.
 L7   The 11-finger zo_inv_1 switches 1.108 mV  low       None. The test stays as it is.      Listed miss ``threshold-1.2``.
      apart on its CDL and rc netlists, from
@@ -317,12 +317,12 @@ and were not put back to it.
 ===  ========================================  ========  ==================================  ================================
 #    Failing case                              Severity  Fix                                 Test or run
 ===  ========================================  ========  ==================================  ================================
-M1   The start zo_majn_1 failed every          high      The sleep states run on a copy of   ``search-sleep-start`` and
-     stepping in the sleep circuit and read              the netlist with its wire           ``search-sleep-wide``.
-     -4.74e-7 A on VPWR.                                 resistors merged.
-M2   A 5.9 mohm resistor on Y still stalls     high      Partly fixed. The loop keeps 1e-12  The reference search's run times
-     signoff's fo4 bench and the                         (within 0.002% of 1e-15) until      (``loop:descent``).
-     characteriser at 1e-15.                             row B5 is built.
+M1   The start zo_majn_1 failed every          high      The sleep states run on the         ``search-sleep-start`` and
+     stepping in the sleep circuit and read              netlist with resistors below 1 ohm  ``search-sleep-wide``.
+     -4.74e-7 A on VPWR.                                 merged.
+M2   A 5.9 mohm resistor on Y still stalls     high      Fixed by row B5.                    ``merge-1`` and signoff's fo4
+     signoff's fo4 bench and the                                                             bench.
+     characteriser at 1e-15.
 M3   Quick ratios differed from the bench's    medium    A quick stage fails only above      ``cost-drive-3``.
      by -0.52% to +0.47%.                                1.01 times its bound, and the
                                                          bench decides.
@@ -350,19 +350,19 @@ B2   A met2 join across a double-height        high      The halves join in li1,
      Single-height met2 gate joins on the low            architecture, section 6.6). Joins   ``joins-levels`` and
      and high levels lie within 0.5 um of a              take five levels from 0.75 to       ``layout-join-10``.
      rail's centre line.                                 2.13 um.
-B3   The pre-extraction fault changes zonal/,  high      Figures are compared first and      Not built yet (sizing loop,
-     so replay refuses on the hash before the            hashes last (the architecture,      part 2).
+B3   The pre-extraction fault changes zonal/,  high      Figures are compared first and      ``replay-copy-*`` and signoff's
+     so replay refuses on the hash before the            hashes last (the architecture,      faults check.
      figures.                                            section 5.4).
 B4   A redraw leaves an orphaned device        high      Each cell is drawn in its own       ``flow-3.1`` (a redraw leaves
      subcell that ``make update-views``                  folder, and only used subcells are  a clean build's .mag files) and
      commits.                                            copied (the architecture,           ``flow-1.7`` (a stale subcell
                                                          section 1).                         is not committed).
-B5   Unit tests took 396 s against 4 minutes,  high      Resistors below 1 ohm are merged    Not built yet (sizing loop,
-     and the characteriser stalls at 1e-15 on            for every simulation, and budgets   part 2).
-     milliohm resistors.                                 are set for eleven cells.
-B6   Staggered taps leave about 27.1 um in a   medium    A width invariant at the run        Not built yet (sizing loop,
-     row and 13.3 um in a row pair, less than            between taps (the architecture,     part 2).
-     the latch-up rules allow.                           section 5.1).
+B5   Unit tests took 396 s against 4 minutes,  high      Resistors below 1 ohm are merged    ``merge-1`` (within 0.003%) and
+     and the characteriser stalls at 1e-15 on            in the one netlist that every       ``search-merge-*``.
+     milliohm resistors.                                 simulation reads.
+B6   Staggered taps leave about 27.1 um in a   medium    A width invariant at 59 and 29      ``descent-width-1`` to ``-5``.
+     row and 13.3 um in a row pair, less than            sites, before simulation.
+     the latch-up rules allow.
 B7   With SYNTH_NETLIST_FILES every flow step  medium    The block target is a stamp file    Not built yet (the proof block).
      reruns on each call (70 to 80 s).                   (the architecture, section 10).
 B8   The sums are registered, so a delay to    medium    The bench ends at the D pin of      Not built yet (the proof block).

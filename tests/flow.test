@@ -48,7 +48,7 @@ proc make {args} {
 # ------------------------------------------------------------------------------
 
 test flow-1.1 {make views stops on the new cell, naming it and the targets} -body {
-    make size
+    make sizing
     make views SIZING=build/sizing
 } -match glob -result {2 {*zo_inv_1 has no committed Liberty*make liberty benches,\
     then make update-views*}}
@@ -135,10 +135,12 @@ test flow-2.2 {a touched topology rebuilds that cell's views, netlist, Liberty a
     } { planned $pattern }
 } -result {1 1 1 1 1 1 1 1}
 
-test flow-2.3 {and no step of the other cell, nor the model subsets} -body {
-    list [planned {^bin/zonal \S+ zo_inv_1 }] [planned {^signoff extract \S+ zo_inv_1 }] \
-        [planned {^bin/zonal models }]
-} -result {0 0 0}
+# zo_inv_1's decision is chosen under zo_majn_1's topology, so both replay.
+test flow-2.3 {and no step of the other cell but its replay, nor the model subsets} -body {
+    list [planned {^bin/zonal (?!replay )\S+ zo_inv_1 }] [planned {^signoff extract \S+ zo_inv_1 }] \
+        [planned {^bin/zonal models }] [planned {^bin/zonal replay zo_inv_1 }] \
+        [planned {^bin/zonal replay zo_majn_1 }] [planned {^bin/zonal size }]
+} -result {0 0 0 1 1 0}
 
 # Redrawing zo_inv_1 at other widths leaves the same .mag files as a clean
 # build at those widths, and not the subcells of the first.

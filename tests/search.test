@@ -145,7 +145,7 @@ proc schematicContext {name netlist} {
     set decision [zonal::decision::start [dict get $context topology]]
     set folder [file join $::runs $name 0001]
     file mkdir $folder
-    dict set context memory [zonal::search::sizes $decision] [dict create folder $folder \
+    dict set context memory [zonal::search::sizes $decision] [dict create folder $folder index 1 \
         settings {} build [dict create netlist [file normalize $cases/$netlist] \
         schematic [file normalize $cases/$netlist] area 5.0 sha none]]
     return [list $context $decision]
@@ -168,7 +168,7 @@ test search-missing-2 {a phase whose start cannot be measured ends infeasible} -
 # Sleep states
 # ------------------------------------------------------------------------------
 
-set chain {* two resistors and a capacitor
+set chain {* two resistors and two capacitors
 .subckt zo_chain_case A Y VGND VNB VPB VPWR
 X0 Y__1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 R0 Y Y__1 0.5
@@ -177,32 +177,66 @@ C0 Y__1 Y__2 1f
 C1 Y__2 VGND 2f
 .ends}
 
-test search-merge-1 {resistors merge their nets under the port's name, and a shorted capacitor goes} -body {
+# The chain with resistor NAME's value replaced by VALUE, merged
+proc mergeWith {name value} {
+    regsub -line "^($name \\S+ \\S+) \\S+$" $::chain "\\1 $value" text
+    return [zonal::evaluate::merge $text zo_chain_case]
+}
+
+test search-merge-1 {a resistor below 1 ohm merges its nets under the port's name, the others stay} -body {
     zonal::evaluate::merge $chain zo_chain_case
-} -result {* two resistors and a capacitor
+} -result {* two resistors and two capacitors
 .subckt zo_chain_case A Y VGND VNB VPB VPWR
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-C1 Y VGND 2f
+R1 Y Y__2 2e9
+C0 Y Y__2 1f
+C1 Y__2 VGND 2f
 .ends}
 
-test search-merge-2 {ports joined by resistors, a resistor with no value or no subcircuit are refused} -body {
-    list [refusal {zonal::evaluate::merge [string map {"R1 Y__1 Y__2 2e9" "R1 Y__1 VGND 2e9"} $chain] zo_chain_case}] \
+test search-merge-2 {ports joined by small resistors, a resistor with no value or no subcircuit are refused} -body {
+    list [refusal {zonal::evaluate::merge [string map {"R1 Y__1 Y__2 2e9" "R1 Y__1 VGND 0.2"} $chain] zo_chain_case}] \
         [refusal {zonal::evaluate::merge [string map {"R1 Y__1 Y__2 2e9" "R1 Y__1 Y__2"} $chain] zo_chain_case}] \
         [refusal {zonal::evaluate::merge $chain zo_other_case}]
-} -result {{ports VGND and Y of zo_chain_case are joined by wire resistors} {resistor line "R1 Y__1 Y__2" has no value} {the netlist holds no subcircuit zo_other_case}}
+} -result {{ports VGND and Y of zo_chain_case are joined by resistors below 1.0 ohm} {resistor line "R1 Y__1 Y__2" has no value} {the netlist holds no subcircuit zo_other_case}}
+
+test search-merge-3 {0.999 ohm is merged and 1.0 ohm is kept} -body {
+    list [lsearch -inline -all [split [mergeWith R0 0.999] \n] {[XR]*}] \
+        [lsearch -inline -all [split [mergeWith R0 1.0] \n] {[XR]*}]
+} -result {{{X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {R1 Y Y__2 2e9}} {{X0 Y__1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {R0 Y Y__1 1.0} {R1 Y__1 Y__2 2e9}}}
+
+test search-merge-4 {a value with a SPICE suffix is read with its scale} -body {
+    lsearch -inline -all [split [mergeWith R0 5.9m] \n] {[XR]*}
+} -result {{X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {R1 Y Y__2 2e9}}
+
+test search-merge-5 {a garbled value is refused} -body {
+    refusal {mergeWith R0 abc}
+} -result {resistor line "R0 Y Y__1 abc" has no value that is a number}
+
+test search-merge-6 {a capacitor whose two ends merge into one net is kept} -body {
+    lsearch -inline -all [split [mergeWith R1 0.01] \n] {C*}
+} -result {{C0 Y Y 1f} {C1 Y VGND 2f}}
 
 # The start zo_majn_1 and a candidate with 3 x 0.83 and 2 x 0.83 um pull-ups,
-# whose rc netlists failed every stepping at abstol 1e-15.
+# whose rc netlists failed every stepping at abstol 1e-15.  Each is merged
+# first, as the loop and the build simulate it.
+proc mergedCase {netlist} {
+    set path [file join $::runs sleep merged_$netlist]
+    file mkdir [file dirname $path]
+    writeFile $path [zonal::evaluate::merge [readFile tests/cases/sleep/$netlist] zo_majn_1]
+    return $path
+}
+
 foreach {name netlist} {start zo_majn_1_start.spice wide zo_majn_1_wide.spice} {
-    test search-sleep-$name "the sleep states of $netlist converge at abstol 1e-15" -body {
+    test search-sleep-$name "the sleep states of the merged $netlist converge at abstol 1e-15" -body {
         set topology [zonal::topology::read cells/zo_majn_1.tcl $template]
         set folder [file join $runs sleep $name]
-        set powers [zonal::evaluate::leakage $folder $topology tests/cases/sleep/$netlist \
+        set powers [zonal::evaluate::leakage $folder $topology [mergedCase $netlist] \
             [file join $root build models tt.spice] [dict get $corners tt]]
         set printed [readFile [file join $folder ngspice.out]][readFile [file join $folder ngspice.err]]
         list [regexp -nocase {stepping|transient op} $printed] \
+            [regexp {abstol=1e-15} [readFile [file join $folder deck.sp]]] \
             [llength [dict keys $powers sleep_zo_majn_1_?]]
-    } -result {0 4}
+    } -result {0 1 4}
 }
 
 test search-sleep-2 {the worst state reads the same on the rc netlist at abstol 1e-12 within 1%} -body {
@@ -210,13 +244,11 @@ test search-sleep-2 {the worst state reads the same on the rc netlist at abstol 
     set corner [dict get $corners tt]
     set models [file join $root build models tt.spice]
     set merged [zonal::evaluate::leakage [file join $runs sleep merged] $topology \
-        tests/cases/sleep/zo_majn_1_wide.spice $models $corner]
+        [mergedCase zo_majn_1_wide.spice] $models $corner]
 
     # the same states on the netlist as extracted
     set folder [file join $runs sleep rc]
-    set circuit [zonal::evaluate::Sleep $folder $topology $models $corner tests/cases/sleep/zo_majn_1_wide.spice]
-    set circuit [regsub -line {^\.include .*sleep_zo_majn_1\.spice$} $circuit \
-        ".include [file normalize tests/cases/sleep/zo_majn_1_wide.spice]"]
+    set circuit [zonal::evaluate::Sleep $topology $models $corner tests/cases/sleep/zo_majn_1_wide.spice]
     set circuit [regsub -line {^\.option .*$} $circuit ".option gmin=1e-16 abstol=1e-12"]
     lassign [zonal::evaluate::SleepControl $topology] control names
     set deck [string map [list "\n.end\n" "\n.control\n[join $control \n]\n.endc\n.end\n"] $circuit]

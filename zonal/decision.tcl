@@ -17,7 +17,9 @@ namespace eval zonal::decision {
     array set usage {
         decision {decision CELL -source SOURCE}
         size     {size G -fingers F -finger_width W -length L ?-stack 1|2?}
+        input    {input KIND PATH SHA256}
     }
+    variable kinds {topology config loop models reference}
 }
 
 # ------------------------------------------------------------------------------
@@ -55,6 +57,10 @@ proc zonal::decision::write {decision path topologyPath} {
             append note "  The reference inverter that zonal reference chose over the\
                 listed nfet lengths (doc/traces/zo_inv_1.csv)."
         }
+        search {
+            append note "  The sizes that zonal size accepted last; the input lines\
+                hold the SHA-256 of everything that the search read."
+        }
     }
 
     set text ""
@@ -72,6 +78,11 @@ proc zonal::decision::write {decision path topologyPath} {
             append text " -stack [dict get $size stack]"
         }
         append text \n
+    }
+    if {[dict exists $decision inputs]} {
+        foreach input [dict get $decision inputs] {
+            append text "input [join $input { }]" \n
+        }
     }
 
     set channel [open $path w]
@@ -113,14 +124,19 @@ proc zonal::decision::read {path} {
 
     set commands [dict create \
         decision [list ::zonal::decision::Decision $store] \
-        size     [list ::zonal::decision::Size     $store]]
+        size     [list ::zonal::decision::Size     $store] \
+        input    [list ::zonal::decision::Input    $store]]
     try {
         set lines [zonal::config::script $path $commands]
         if {![info exists state(cell)]} {
             error "$path:$lines: the file has no decision command"
         }
-        return [dict create cell $state(cell) source $state(source) \
+        set decision [dict create cell $state(cell) source $state(source) \
             groups $state(groups) file $path]
+        if {[info exists state(inputs)]} {
+            dict set decision inputs $state(inputs)
+        }
+        return $decision
     } finally {
         unset state
     }
@@ -185,6 +201,99 @@ proc zonal::decision::Size {store line args} {
     set state(line,$group) $line
 }
 
+proc zonal::decision::Input {store line args} {
+    variable usage
+    variable kinds
+    upvar #0 $store state
+    if {[llength $args] != 3} {
+        error "wrong number of arguments: should be \"$usage(input)\""
+    }
+    lassign $args kind path sha
+    if {$kind ni $kinds} {
+        error "input kind $kind is not one of [join $kinds {, }]"
+    }
+    if {[info exists state(input,$kind)]} {
+        error "input $kind is given twice: first at line $state(input,$kind)"
+    }
+    if {![regexp {^[0-9a-f]{64}$} $sha]} {
+        error "input $kind: \"$sha\" is not a SHA-256"
+    }
+    lappend state(inputs) [list $kind $path $sha]
+    set state(input,$kind) $line
+}
+
+# ------------------------------------------------------------------------------
+# Input hashes
+# ------------------------------------------------------------------------------
+
+# SHA-256 of PATH under ROOT: of the file, or for a folder of the sorted
+# lines "SHA256  NAME" of every file beneath it.
+proc zonal::decision::hash {root path} {
+    set full [file join $root $path]
+    if {[file isfile $full]} {
+        return [lindex [exec sha256sum $full] 0]
+    }
+    if {![file isdirectory $full]} {
+        error "$path is missing"
+    }
+    set names [lsort [Files $full ""]]
+    if {[llength $names] == 0} {
+        error "$path holds no file"
+    }
+    set lines [lmap name $names {
+        format "%s  %s" [lindex [exec sha256sum [file join $full $name]] 0] $name
+    }]
+    return [lindex [exec sha256sum << [join $lines \n]\n] 0]
+}
+
+proc zonal::decision::Files {folder prefix} {
+    set names {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        set name [string trimleft $prefix/[file tail $path] /]
+        if {[file isdirectory $path]} {
+            lappend names {*}[Files $path $name]
+        } else {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# The inputs of a search of CELL: its topology, config/, the loop's code
+# under zonal/, the model subsets and the reference, a file that the caller
+# names (zo_inv_1's decision, or for zo_inv_1 itself zo_majn_1's topology).
+proc zonal::decision::inputs {root topologyPath referencePath} {
+    set inputs {}
+    foreach {kind path} [list topology $topologyPath config config loop zonal \
+            models build/models reference $referencePath] {
+        lappend inputs [list $kind $path [hash $root $path]]
+    }
+    return $inputs
+}
+
+# The inputs of DECISION that differ from the files as they are now, each
+# "KIND PATH"; a decision with no input lines is refused.
+proc zonal::decision::stale {root decision} {
+    variable kinds
+    if {![dict exists $decision inputs]} {
+        error "the decision holds no input hashes"
+    }
+    set recorded [lmap input [dict get $decision inputs] {lindex $input 0}]
+    foreach kind $kinds {
+        if {$kind ni $recorded} {
+            error "the decision holds no $kind input"
+        }
+    }
+    set changed {}
+    foreach input [dict get $decision inputs] {
+        lassign $input kind path sha
+        if {[catch {hash $root $path} now] || $now ne $sha} {
+            lappend changed "$kind $path"
+        }
+    }
+    return $changed
+}
+
 # ------------------------------------------------------------------------------
 # Check against the topology
 # ------------------------------------------------------------------------------
@@ -241,6 +350,12 @@ proc zonal::decision::check {decision topology template} {
             }
             set value [dict get $size $key]
             set fixed [dict get $start $key]
+
+            # a stack beyond the band doubles the fingers instead of the width
+            if {$key eq "fingers" && [dict exists $size stack] && [dict get $size stack] == 2
+                    && $value == 2 * $fixed} {
+                continue
+            }
             if {[zonal::fingers::units $value] != [zonal::fingers::units $fixed]} {
                 error "$where: group $group: $what $value differs from the\
                        topology's $fixed, and $free is not free"

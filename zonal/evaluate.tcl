@@ -12,12 +12,6 @@ namespace eval zonal::evaluate {
     variable settle    4           ;# least hold, in longest full ramps
     variable floor     4e-9        ;# least hold in seconds
     variable coarse    20          ;# time steps in the shortest ramp, short hold
-
-    # Magic's rc extraction can put a resistor of a few milliohms on the
-    # output, and with abstol 1e-15 a transient of such a cell stalled at its
-    # first steps (and read 0.15% off where it finished), so transients take
-    # abstol 1e-12.  The sleep states keep the common options.
-    variable transient "gmin=1e-16 abstol=1e-12"
     variable sweep     {0.25 0.75 5e-5}
 }
 
@@ -26,11 +20,12 @@ namespace eval zonal::evaluate {
 # ------------------------------------------------------------------------------
 
 # Draws CELL from DECISION in FOLDER (from the topology in CELLS, a folder
-# other than cells/ if given), writes its CDL and LEF, and extracts it
-# with wire resistance through `signoff extract` on a configuration written
-# into the folder.  Every step runs from ROOT, under which FOLDER must lie.
-# Returns a dict: netlist, schematic, lef, area, sha (of the netlist).  A
-# failed step raises an error whose first word is its verdict (draw, lvs).
+# other than cells/ if given), writes its CDL and LEF, extracts it with wire
+# resistance through `signoff extract` on a configuration written into the
+# folder, and merges the resistors below 1 ohm.  Every step runs from ROOT,
+# under which FOLDER must lie.  Returns a dict: netlist (merged), rc (as
+# extracted), schematic, lef, area, sha (of the merged netlist).  A failed
+# step raises an error whose first word is its verdict (draw, lvs, merge).
 proc zonal::evaluate::build {root cell decision folder {cells ""}} {
     set folder [file normalize $folder]
     set relative [Relative $root $folder]
@@ -59,19 +54,25 @@ proc zonal::evaluate::build {root cell decision folder {cells ""}} {
     Write $config [Config $cell $relative]
     if {[catch {
         exec sh -c {cd "$1" && exec signoff extract "$2" "$3" -j 1 --out "$4" --to "$5"} \
-            sh $root $relative/zonal.toml $cell $relative/extract $relative 2>@1
+            sh $root $relative/zonal.toml $cell $relative/extract $relative/rc 2>@1
     } message]} {
         Write [file join $folder extract.log] $message\n
         error "lvs: [Last $message]"
     }
 
-    set netlist [file join $folder $cell.spice]
-    if {![file exists $netlist]} {
-        error "lvs: signoff extract wrote no $cell.spice"
+    set rc [file join $folder rc $cell.spice]
+    if {![file exists $rc]} {
+        error "lvs: signoff extract wrote no rc/$cell.spice"
     }
+    set netlist [file join $folder $cell.spice]
+    if {[catch {merge [zonal::bench::Read $rc "extracted netlist"] $cell} merged]} {
+        error "merge: $merged"
+    }
+    Write $netlist $merged
+
     set lef [file join $folder lef $cell.lef]
     package require zonal::liberty
-    return [dict create netlist $netlist schematic $cdl lef $lef config $config \
+    return [dict create netlist $netlist rc $rc schematic $cdl lef $lef config $config \
         area [zonal::liberty::area $lef $cell] sha [sha256 $netlist]]
 }
 
@@ -209,14 +210,13 @@ proc zonal::evaluate::simulate {folder topology reference models corner ramps co
     if {$cell ne "zo_inv_1"} {
         lappend netlists [dict get $topology extracted]
     }
-    variable transient
     set text [zonal::bench::standalone $deck $models [dict get $corner temp] \
-        [dict get $corner vdd] $netlists $transient]
+        [dict get $corner vdd] $netlists]
     set expected [zonal::bench::figures [list $topology] 1 $cost]
 
     if {$cost} {
         file mkdir $folder
-        Write [file join $folder sleep.sp] [Sleep $folder $topology $models $corner \
+        Write [file join $folder sleep.sp] [Sleep $topology $models $corner \
             [dict get $topology extracted]]
         lassign [SleepControl $topology] control names
         set at [string last ".endc" $text]
@@ -249,16 +249,10 @@ proc zonal::evaluate::Hold {ramps} {
 
 # A second circuit for the sleep states, sourced by the main deck after its
 # transient: static copies in the transient slowed it several times over.
-# The cell is read with its wire resistors merged away, because at DC the
-# milliohm resistors of an rc netlist leave round-off of about 1e-13 A in
-# every supply current, and its operating points failed to converge.
-proc zonal::evaluate::Sleep {folder topology models corner netlist} {
+proc zonal::evaluate::Sleep {topology models corner netlist} {
     set cell [dict get $topology name]
-    file mkdir $folder
-    set merged [file join $folder sleep_$cell.spice]
-    Write $merged [merge [zonal::bench::Read $netlist "extracted netlist"] $cell]
     set lines [list [zonal::spice::header "$cell sleep states" [file normalize $models] \
-        [dict get $corner temp]] [zonal::spice::netlist $merged]]
+        [dict get $corner temp]] [zonal::spice::netlist $netlist]]
     set k 0
     foreach state [dict get $topology sleep] {
         incr k
@@ -315,17 +309,23 @@ proc zonal::evaluate::Powers {values topology vdd} {
 # The sleep states of NETLIST alone, in one ngspice process.
 proc zonal::evaluate::leakage {folder topology netlist models corner} {
     file mkdir $folder
-    set circuit [Sleep $folder $topology $models $corner $netlist]
+    set circuit [Sleep $topology $models $corner $netlist]
     lassign [SleepControl $topology] control names
     set deck [string map [list "\n.end\n" "\n.control\n[join $control \n]\n.endc\n.end\n"] $circuit]
     set values [zonal::spice::parse [zonal::spice::run $folder $deck] $names]
     return [Powers $values $topology [dict get $corner vdd]]
 }
 
-# TEXT with every resistor of subcircuit CELL merged away: the nets that a
-# resistor joins become one, named by a port where the group holds one.  A
-# capacitor left with both ends on one net is dropped.
-proc zonal::evaluate::merge {text cell} {
+# TEXT with every resistor of subcircuit CELL below LIMIT ohms merged away:
+# the nets that such a resistor joins become one, named by a port where the
+# group holds one.  Every other resistor and every capacitor is kept, on the
+# merged nets.  Magic's rc extraction leaves resistors of a few milliohms on
+# some nets, which stall a transient at abstol 1e-15 (the architecture,
+# section 4).
+proc zonal::evaluate::merge {text cell {limit 1.0}} {
+    if {![string is double -strict $limit] || $limit < 0} {
+        error "the merge limit \"$limit\" is not a resistance"
+    }
     set lines [split [regsub -all {\n\+} [string map {\r\n \n} $text] " "] \n]
     set inside 0
     set ports {}
@@ -341,10 +341,9 @@ proc zonal::evaluate::merge {text cell} {
         } elseif {$first eq ".ends"} {
             set inside 0
         } elseif {$inside && [string match r* $first]} {
-            if {[llength $words] < 4} {
-                error "resistor line \"$line\" has no value"
+            if {[Small $line $words $limit]} {
+                Join parent [lindex $words 1] [lindex $words 2] $ports
             }
-            Join parent [lindex $words 1] [lindex $words 2] $ports
         }
     }
     if {!$found} {
@@ -353,7 +352,7 @@ proc zonal::evaluate::merge {text cell} {
     foreach port $ports {
         set root [zonal::bench::Root $parent $port]
         if {$root ne $port} {
-            error "ports $port and $root of $cell are joined by wire resistors"
+            error "ports $port and $root of $cell are joined by resistors below $limit ohm"
         }
     }
 
@@ -367,20 +366,37 @@ proc zonal::evaluate::merge {text cell} {
         } elseif {$first eq ".ends"} {
             set inside 0
         } elseif {$inside && [string match r* $first]} {
-            continue
+            if {[Small $line $words $limit]} continue
+            set line [join [concat [lindex $words 0] [Roots $parent [lrange $words 1 2]] \
+                [lrange $words 3 end]]]
         } elseif {$inside && [string match c* $first]} {
-            set ends [lmap net [lrange $words 1 2] {zonal::bench::Root $parent $net}]
-            if {[lindex $ends 0] eq [lindex $ends 1]} continue
-            set line [join [concat [lindex $words 0] $ends [lrange $words 3 end]]]
+            set line [join [concat [lindex $words 0] [Roots $parent [lrange $words 1 2]] \
+                [lrange $words 3 end]]]
         } elseif {$inside && [string match x* $first]} {
             set last [expr {[lsearch -glob [lrange $words 1 end] *=*]}]
             set model [expr {$last < 0 ? [llength $words] - 1 : $last}]
-            set nets [lmap net [lrange $words 1 [expr {$model - 1}]] {zonal::bench::Root $parent $net}]
+            set nets [Roots $parent [lrange $words 1 [expr {$model - 1}]]]
             set line [join [concat [lindex $words 0] $nets [lrange $words $model end]]]
         }
         lappend out $line
     }
     return [join $out \n]
+}
+
+# Whether the resistor of LINE is below LIMIT ohms; a resistor with no value
+# or a value that is not a number is refused.
+proc zonal::evaluate::Small {line words limit} {
+    if {[llength $words] < 4} {
+        error "resistor line \"$line\" has no value"
+    }
+    if {[catch {zonal::spice::value [lindex $words 3]} value]} {
+        error "resistor line \"$line\" has no value that is a number"
+    }
+    return [expr {$value < $limit}]
+}
+
+proc zonal::evaluate::Roots {parent nets} {
+    return [lmap net $nets {zonal::bench::Root $parent $net}]
 }
 
 # Joins the groups of FIRST and SECOND; a port stays the group's name.

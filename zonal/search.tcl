@@ -15,10 +15,12 @@ namespace eval zonal::search {
     variable step     100          ;# finger width step, in 0.0001 um
     variable count    20           ;# growth steps before a cell is given up
     variable screen   1.01         ;# quick ratios up to this go on to the bench's settings
+    variable margin   0.001        ;# least share by which a move lowers the cost
+    variable percents {8 4 2 1}    ;# relative steps of the descent
     variable columns {
         evaluation phase step move sizes corner verdict reason
         rise_ratio fall_ratio worst_rise worst_fall voh vol
-        sleep_w energy_j delay_s area_um2 netlist sha256
+        sleep_w energy_j delay_s area_um2 cost netlist sha256
     }
 }
 
@@ -29,7 +31,7 @@ namespace eval zonal::search {
 # A search of CELL in FOLDER under the reference REFERENCE, a dict with
 # netlist (its extracted zo_inv_1) and ramps (corner -> {rise fall} in s).
 # The context is a dict held by the caller and passed to every step.
-proc zonal::search::context {root cell topology template corners reference folder {cells ""}} {
+proc zonal::search::context {root cell topology template corners reference folder {cells ""} {count ""}} {
     file mkdir $folder
     set models [dict create]
     foreach corner [dict keys $corners] {
@@ -41,7 +43,7 @@ proc zonal::search::context {root cell topology template corners reference folde
     }
     return [dict create root $root cell $cell topology $topology template $template \
         corners $corners models $models reference $reference folder $folder \
-        cells $cells memory [dict create] rows {} evaluations 0]
+        cells $cells memory [dict create] rows {} evaluations 0 count $count]
 }
 
 # Canonical text of a decision's sizes, the key of the candidate memory.
@@ -76,15 +78,26 @@ proc zonal::search::evaluate {contextName decision setting phase step move} {
 
     if {![dict exists $context memory $key]} {
         set index [dict size [dict get $context memory]]
+        set count [dict get $context count]
+        if {$count ne "" && $index >= $count} {
+            return -code error -errorcode {ZONAL COUNT} \
+                "the count of $count evaluations is reached"
+        }
         set folder [file join [dict get $context folder] [format %04d [incr index]]]
-        set entry [dict create folder $folder settings [dict create]]
+        set entry [dict create folder $folder settings [dict create] index $index]
         if {[catch {zonal::evaluate::build [dict get $context root] $cell $decision $folder \
                 [dict get $context cells]} built]} {
             dict set entry failure $built
         } else {
             dict set entry build $built
+            set reason [width [dict get $built area] [dict get $topology height] \
+                [dict get $context template]]
+            if {$reason ne ""} {
+                dict set entry failure $reason
+            }
         }
         dict set context memory $key $entry
+        dict set context evaluations $index
     }
     set entry [dict get $context memory $key]
     if {[dict exists $entry settings $setting]} {
@@ -110,7 +123,7 @@ proc zonal::search::evaluate {contextName decision setting phase step move} {
         }
     }
 
-    dict incr context evaluations
+    dict set result index [dict get $entry index]
     dict set context memory $key settings $setting $result
     Row context $result $phase $step $move $setting
     return $result
@@ -163,7 +176,7 @@ proc zonal::search::Row {contextName result phase step move setting} {
     upvar 1 $contextName context
     set figures [dict get $result figures]
     set cell [dict get $context cell]
-    set row [dict create evaluation [dict get $context evaluations] phase $phase step $step \
+    set row [dict create evaluation [dict get $result index] phase $phase step $step \
         move $move sizes [dict get $result sizes] corner $setting \
         verdict [dict get $result verdict] reason [dict get $result reason]]
     foreach {column name} [list rise_ratio rise_ratio_$cell fall_ratio fall_ratio_$cell \
@@ -277,7 +290,7 @@ proc zonal::search::feasibility {contextName start} {
         # ends the phase there.
         if {[dict exists $result build]} {
             set failure [zonal::evaluate::drc [dict get $context root] [dict get $result folder]]
-            dict lappend context rows [dict create evaluation [dict get $context evaluations] \
+            dict lappend context rows [dict create evaluation [dict get $result index] \
                 phase feasibility step $step move drc sizes [dict get $result sizes] corner drc \
                 verdict [expr {$failure eq "" ? "passed" : "rejected"}] reason $failure]
             if {$failure ne ""} {
@@ -332,4 +345,345 @@ proc zonal::search::Better {best result} {
 
 proc zonal::search::Worst {result} {
     return [expr {max([lindex [dict get $result worst rise] 1], [lindex [dict get $result worst fall] 1])}]
+}
+
+# ------------------------------------------------------------------------------
+# Width between the block's taps
+# ------------------------------------------------------------------------------
+
+# "" when a cell of AREA um^2 and HEIGHT rows fits the run between the block
+# flow's taps, or the reason it does not.  A wider cell passes its own checks
+# and has no legal place in the block.
+proc zonal::search::width {area height template} {
+    set key [expr {$height == 1 ? "tap_run_sites" : "tap_run_sites_double"}]
+    foreach name [list site_width height $key] {
+        if {![dict exists $template $name]} {
+            error "template has no param $name"
+        }
+    }
+    if {![string is double -strict $area] || $area <= 0} {
+        error "area \"$area\" is not a positive number"
+    }
+    set row [expr {[dict get $template site_width] * [dict get $template height] * $height}]
+    set sites [expr {round($area / $row)}]
+    if {abs($sites * $row - $area) > 1e-6} {
+        error "area $area um^2 is not a whole number of sites"
+    }
+    set most [dict get $template $key]
+    if {$sites > $most} {
+        return "width: $sites sites, past the $most sites between the block's taps"
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------------------
+# Descent
+# ------------------------------------------------------------------------------
+
+# The free coordinates, {group coordinate} in the topology's order.
+proc zonal::search::coordinates {topology} {
+    set list {}
+    dict for {group size} [dict get $topology groups] {
+        foreach coordinate [dict get $size free] {
+            lappend list [list $group $coordinate]
+        }
+    }
+    return $list
+}
+
+# DECISION moved one step along GROUP's COORDINATE at PERCENT, the smaller
+# value first.  A finger count moves by one.  A width or length moves by
+# PERCENT of itself snapped to 0.01 um, and at least 0.01 um; a value past a
+# floor or the band is held to it, and a move that stays put is left out.
+proc zonal::search::neighbours {decision group coordinate percent topology template} {
+    variable step
+    set limits [zonal::topology::limits $template]
+    set size [dict get $decision groups $group]
+    set type [dict get $topology groups $group type]
+    switch -- $coordinate {
+        fingers {
+            set value [dict get $size fingers]
+            set values [list [expr {$value - 1}] [expr {$value + 1}]]
+            set values [lsearch -all -inline -not -exact $values 0]
+            return [lmap count $values {dict set decision groups $group fingers $count}]
+        }
+        width {
+            set key finger_width
+            set floor [dict get $limits minimumWidth]
+            set ceiling [dict get $limits $type]
+        }
+        length {
+            set key length
+            set floor [dict get $limits minimumLength]
+            set ceiling ""
+        }
+        default {
+            error "group $group: unknown coordinate $coordinate"
+        }
+    }
+    set value [zonal::fingers::units [dict get $size $key]]
+    set move [expr {max($step, round($value * $percent / 100.0 / $step) * $step)}]
+    set moved {}
+    set lower [expr {$value - $move}]
+    if {$lower < $floor} {
+        set lower $floor
+    }
+    if {$lower < $value} {
+        lappend moved $lower
+    }
+    set upper [expr {$value + $move}]
+    if {$ceiling ne "" && $upper > $ceiling} {
+        set upper $ceiling
+    }
+    if {$upper > $value} {
+        lappend moved $upper
+    }
+    return [lmap units $moved {
+        dict set decision groups $group $key [zonal::fingers::text $units]
+    }]
+}
+
+# DECISION with GROUP as two devices in series, each at twice the finger
+# width, or at twice the fingers where that width passes the band.
+proc zonal::search::stacked {decision group topology template} {
+    set limits [zonal::topology::limits $template]
+    set size [dict get $decision groups $group]
+    set band [dict get $limits [dict get $topology groups $group type]]
+    set width [zonal::fingers::units [dict get $size finger_width]]
+    if {2 * $width <= $band} {
+        dict set size finger_width [zonal::fingers::text [expr {2 * $width}]]
+    } else {
+        dict set size fingers [expr {2 * [dict get $size fingers]}]
+    }
+    dict set size stack 2
+    dict set decision groups $group $size
+    return $decision
+}
+
+# Whether a move from the figures CURRENT to CANDIDATE wins: the cost lower by
+# the margin, and for a stack the sleep figure lower by the margin too.
+# Returns "" or the reason it does not.
+proc zonal::search::wins {current candidate {stack 0}} {
+    variable margin
+    foreach which {current candidate} {
+        foreach key {cost sleep} {
+            if {![dict exists [set $which] $key]
+                    || ![string is double -strict [dict get [set $which] $key]]} {
+                error "the $which point has no $key"
+            }
+        }
+    }
+    set bar [expr {[dict get $current cost] * (1 - $margin)}]
+    if {[dict get $candidate cost] > $bar} {
+        return [format "cost: %.6g, not under %.6g" [dict get $candidate cost] $bar]
+    }
+    if {$stack} {
+        set bar [expr {[dict get $current sleep] * (1 - $margin)}]
+        if {[dict get $candidate sleep] > $bar} {
+            return [format "sleep: %.4g W, not under %.4g W" [dict get $candidate sleep] $bar]
+        }
+    }
+    return ""
+}
+
+# Judges DECISION as a move from CURRENT (a dict of decision, cost and
+# sleep): the quick screen, the cost at tt, ss, then signoff's drc, each run
+# only when everything before it passed.  Returns CURRENT's successor dict
+# with verdict and reason.  A new candidate past the count raises ZONAL
+# COUNT.
+proc zonal::search::judge {contextName decision current phase step move {stack 0}} {
+    upvar 1 $contextName context
+    set verdict [dict create verdict rejected reason "" decision $decision]
+    try {
+        foreach setting {quick full} {
+            set result [evaluate context $decision $setting $phase $step $move]
+            if {[dict get $result verdict] ne "passed"} {
+                dict set verdict reason [dict get $result reason]
+                return $verdict
+            }
+        }
+        set terms [dict get $result terms]
+        set first [dict get $context first]
+        set cost [zonal::cost::cost $terms $first [dict get $context weights]]
+        dict set verdict cost $cost
+        dict set verdict sleep [dict get $terms sleep]
+        dict set verdict terms $terms
+        dict set verdict full $result
+        set reason [wins $current $verdict $stack]
+        if {$reason ne ""} {
+            dict set verdict reason $reason
+            return $verdict
+        }
+
+        set result [evaluate context $decision ss $phase $step $move]
+        if {[dict get $result verdict] ne "passed"} {
+            dict set verdict reason [dict get $result reason]
+            return $verdict
+        }
+        dict set verdict ss $result
+        set failure [zonal::evaluate::drc [dict get $context root] [dict get $result folder]]
+        if {$failure ne ""} {
+            dict set verdict reason "drc: $failure"
+            return $verdict
+        }
+        dict set verdict verdict accepted
+        return $verdict
+    } finally {
+        if {[info exists result] && [dict exists $result index]} {
+            dict lappend context rows [dict create evaluation [dict get $result index] \
+                phase $phase step $step move $move sizes [sizes $decision] corner judge \
+                verdict [dict get $verdict verdict] reason [dict get $verdict reason] \
+                cost [expr {[dict exists $verdict cost] ? [Figure [dict get $verdict cost]] : ""}]]
+        }
+    }
+}
+
+# The descent from the first feasible point FEASIBLE (the phase's outcome),
+# with the stacking move after each sweep.  Returns a dict: decision, cost,
+# terms, full and ss results of the last accepted point, sweeps, and
+# outcome (finished, or unfinished at the count).
+proc zonal::search::descent {contextName feasible} {
+    upvar 1 $contextName context
+    variable percents
+    set topology [dict get $context topology]
+    set template [dict get $context template]
+
+    set terms [dict get $feasible full terms]
+    dict set context first $terms
+    set current [dict create decision [dict get $feasible decision] \
+        cost [zonal::cost::cost $terms $terms [dict get $context weights]] \
+        sleep [dict get $terms sleep] terms $terms full [dict get $feasible full] \
+        ss [dict get $feasible ss] outcome finished]
+    set tried {}
+    set sweep 0
+
+    try {
+        foreach percent $percents {
+            while 1 {
+                incr sweep
+                set accepted 0
+                foreach coordinate [coordinates $topology] {
+                    lassign $coordinate group name
+                    foreach decision [neighbours [dict get $current decision] $group $name \
+                            $percent $topology $template] {
+                        set move "$group $name [Moved [dict get $current decision] $decision $group] ($percent%)"
+                        set verdict [judge context $decision $current descent $sweep $move]
+                        if {[dict get $verdict verdict] eq "accepted"} {
+                            set current [dict merge $current $verdict]
+                            set accepted 1
+                            break
+                        }
+                    }
+                }
+
+                # each stackable group once
+                dict for {group size} [dict get $topology groups] {
+                    if {![dict get $size stackable] || $group in $tried} continue
+                    lappend tried $group
+                    if {[dict get $current decision groups $group stack] != 1} continue
+                    set decision [stacked [dict get $current decision] $group $topology $template]
+                    set verdict [judge context $decision $current stacking $sweep \
+                        "$group stack 2" 1]
+                    if {[dict get $verdict verdict] eq "accepted"} {
+                        set current [dict merge $current $verdict]
+                        set accepted 1
+                    }
+                }
+                if {!$accepted} break
+            }
+        }
+    } trap {ZONAL COUNT} message {
+        dict set current outcome unfinished
+        dict lappend context rows [dict create evaluation [dict get $context evaluations] \
+            phase descent step $sweep move stop sizes [sizes [dict get $current decision]] \
+            corner judge verdict unfinished reason $message]
+    }
+    dict set current sweeps $sweep
+    return $current
+}
+
+proc zonal::search::Moved {from to group} {
+    set old [dict get $from groups $group]
+    set new [dict get $to groups $group]
+    foreach key {fingers finger_width length} {
+        if {[dict get $old $key] ne [dict get $new $key]} {
+            return "[dict get $old $key] to [dict get $new $key]"
+        }
+    }
+    return "unchanged"
+}
+
+# ------------------------------------------------------------------------------
+# Reference and whole search
+# ------------------------------------------------------------------------------
+
+# The reference inverter of the decision at REFERENCE, built in FOLDER: its
+# netlist and its fixed-point ramps at tt and ss, with the figures of each.
+proc zonal::search::reference {root reference corners folder} {
+    set template [zonal::config::template [file join $root config template.tcl]]
+    set topology [zonal::topology::read [file join $root cells zo_inv_1.tcl] $template]
+    set decision [zonal::decision::read [file join $root $reference]]
+    zonal::decision::check $decision $topology $template
+    set built [zonal::evaluate::build $root zo_inv_1 $decision [file join $folder build]]
+    dict set topology schematic [dict get $built schematic]
+    dict set topology extracted [dict get $built netlist]
+    set result [dict create netlist [dict get $built netlist] build $built ramps [dict create]]
+    foreach corner {tt ss} {
+        set figures [zonal::evaluate::simulate [file join $folder $corner] $topology \
+            [dict get $built netlist] [file join $root build models $corner.spice] \
+            [dict get $corners $corner] {} [expr {$corner eq "tt"}]]
+        dict set result figures $corner $figures
+        dict set result ramps $corner [list \
+            [expr {[dict get $figures ramp_rise_ps] * 1e-12}] \
+            [expr {[dict get $figures ramp_fall_ps] * 1e-12}]]
+    }
+    return $result
+}
+
+# Sizes CELL (topology at TOPOLOGY, relative to ROOT) under the reference
+# decision at REFERENCE: the feasibility phase from its start, then the
+# descent with stacking, at most COUNT evaluations.  Writes DECISION (with
+# the input hashes) and the trace FOLDER/trace.csv, and returns a dict of
+# outcome, evaluations and seconds.  An infeasible cell writes its trace
+# and fails.
+proc zonal::search::run {root cell topologyPath reference decisionPath folder count} {
+    set begun [clock milliseconds]
+    set inputs [zonal::decision::inputs $root $topologyPath $reference]
+    set template [zonal::config::template [file join $root config template.tcl]]
+    set corners [zonal::config::corners [file join $root config corners.tcl]]
+    set topology [zonal::topology::read [file join $root $topologyPath] $template]
+    dict set topology file $topologyPath
+
+    file delete -force $folder
+    file mkdir $folder
+    set inverter [reference $root $reference $corners [file join $folder reference]]
+    set cells [expr {[file dirname $topologyPath] eq "cells" ? "" :
+        [file join $root [file dirname $topologyPath]]}]
+    set context [context $root $cell $topology $template $corners $inverter $folder $cells $count]
+    dict set context weights [zonal::config::weights [file join $root config weights.tcl]]
+
+    set phase [feasibility context [zonal::decision::start $topology]]
+    if {[dict get $phase outcome] ne "feasible"} {
+        Trace $context $folder $root
+        error "$cell is infeasible after [dict get $phase steps] steps:\
+            [dict get $phase reason] (trace in $folder/trace.csv)"
+    }
+    set result [descent context $phase]
+    Trace $context $folder $root
+
+    set decision [dict get $result decision]
+    dict set decision source search
+    dict set decision inputs $inputs
+    file mkdir [file dirname $decisionPath]
+    zonal::decision::write $decision $decisionPath $topologyPath
+    return [dict create outcome [dict get $result outcome] \
+        evaluations [dict get $context evaluations] sweeps [dict get $result sweeps] \
+        seconds [expr {([clock milliseconds] - $begun) / 1000.0}] \
+        sizes [sizes $decision] cost [dict get $result cost] terms [dict get $result terms]]
+}
+
+proc zonal::search::Trace {context folder root} {
+    set channel [open [file join $folder trace.csv] w]
+    puts -nonewline $channel [csv [dict get $context rows] $root]
+    close $channel
 }

@@ -23,7 +23,7 @@ module zo_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.205129, 0.524472);
+        (A => Y) = (0.205056, 0.52446);
     endspecify
 
 endmodule

@@ -1,0 +1,31 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< checkpaint >>
+rect -1338 -1392 1364 1392
+<< nwell >>
+rect -78 -132 77 132
+<< pmoshvt >>
+rect -42 -70 -12 70
+<< pdiff >>
+rect -70 -70 -42 70
+rect -12 66 16 70
+rect -12 58 41 66
+rect -12 -58 -1 58
+rect 33 -58 41 58
+rect -12 -66 41 -58
+rect -12 -70 16 -66
+<< pdiffc >>
+rect -1 -58 33 58
+<< poly >>
+rect -42 70 -12 96
+rect -42 -96 -12 -70
+<< locali >>
+rect -1 58 33 74
+rect -1 -74 33 -58
+<< properties >>
+string gencell sky130_fd_pr__pfet_01v8_hvt
+string library sky130
+string parameters w 0.7 l 0.15 m 1 nf 1 diffcov 100 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__pfet_01v8  sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt  sky130_fd_pr__pfet_g5v0d10v5} full_metal 1 viasrc 0 viadrn 0 viagate 0 viagb 0 viagr 0 viagl 0 viagt 0 min_allc 0 gate_to_diffcont 0.14 diff_extension 0.14 diff_surround 0.04 diff_overlap_cont 0.02 drain_proc ::zonal::layout::bare_drain
+<< end >>

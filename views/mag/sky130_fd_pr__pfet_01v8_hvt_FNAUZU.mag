@@ -1,25 +1,0 @@
-magic
-tech sky130A
-magscale 1 2
-timestamp 1
-<< checkpaint >>
-rect -1347 -1382 1347 1382
-<< nwell >>
-rect -87 -122 87 122
-<< pmoshvt >>
-rect -15 -60 15 60
-<< pdiff >>
-rect -43 18 -15 60
-rect -51 -18 -15 18
-rect -43 -60 -15 -18
-rect 15 18 43 60
-rect 15 -18 51 18
-rect 15 -60 43 -18
-<< poly >>
-rect -15 60 15 86
-rect -15 -86 15 -60
-<< properties >>
-string gencell sky130_fd_pr__pfet_01v8_hvt
-string library sky130
-string parameters w 0.6 l 0.15 m 1 nf 1 diffcov 20 polycov 100 guard 0 glc 1 grc 1 gtc 1 gbc 1 tbcov 100 rlcov 100 topc 0 botc 0 poverlap 0 doverlap 1 lmin 0.15 wmin 0.42 class mosfet compatible {sky130_fd_pr__pfet_01v8  sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt  sky130_fd_pr__pfet_g5v0d10v5} full_metal 1 viasrc 0 viadrn 0 viagate 0 viagb 0 viagr 0 viagl 0 viagt 0 min_allc 0 gate_to_diffcont 0.14 diff_extension 0.14 diff_surround 0.04 diff_overlap_cont 0.02 contact_size 0
-<< end >>

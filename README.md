@@ -1,6 +1,6 @@
 # zonal-sizer
 
-zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, one call per finger, with series stacks as interleaved strings and one straight poly column per gate, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are chosen on the same extracted netlist, so that diffusion and li1 parasitics are measured rather than guessed. The first half of that sizing loop is built: the evaluation of a candidate, its invariants and cost, the feasibility phase and the search for the reference inverter (`doc/sizing.rst`). zo_inv_1's committed decision is the reference that the search chose. zo_majn_1 stays at its topology's start sizes until the descent over the cost is built, and the trace records its first feasible size under each listed reference.
+zonal-sizer is an open standard-cell library for SKY130 and the Tcl flow that draws it. Each cell is described once, as a transistor topology in `cells/`, and its widths are recorded as a sizing decision in `views/sizing/`. Magic draws the cell from that decision with the kit's device generators, one call per finger, with series stacks as interleaved strings and one straight poly column per gate, and every view (layout, schematic, LEF, Verilog) is written from the same two files. The cells sit on the `unithd` site of sky130_fd_sc_hd and abut the kit's own cells, taps and fills. Each cell is extracted with its wire resistance by `signoff extract` and characterised on that netlist at the tt and ss corners in the project's own ngspice runs, and the Liberty views and the Verilog path delays come from those runs. Widths are chosen on the same extracted netlist, with every resistor below 1 ohm merged into its nodes, so that diffusion and li1 parasitics are measured rather than guessed. The sizing loop (`doc/sizing.rst`) evaluates each candidate, holds it to its invariants, grows it to its first feasible point and then lowers its cost by a coordinate descent with a stacking move. zo_inv_1's committed decision is the reference that the search chose, and zo_majn_1's is the descent's under it. Each decision records the SHA-256 of everything that its search read.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Two commands do all set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: takes the committed sizing decisions into `build/sizing/`, draws every cell's views under `build/views/`, writes the model subsets under `build/models/`, extracts every cell into `build/extracted/`, characterises it into `build/views/lib/CORNER/` and writes the fo4 bench `build/benches/fo4.sp` |
+| `make` | The main job: takes the committed sizing decisions into `build/sizing/`, replays each of them against its committed trace and input hashes (`build/replay/`), searches the small test cell `tests/cases/search/zo_invs_case.tcl` (`build/search/`), draws every cell's views under `build/views/`, writes the model subsets under `build/models/`, extracts every cell into `build/extracted/`, characterises it into `build/views/lib/CORNER/` and writes the fo4 bench `build/benches/fo4.sp` |
 | `make test` | Runs the main job if needed, the unit tests (`tclsh tests/all.tcl`, closing with `N passed, N failed`), then `signoff run signoff/zonal.toml` |
 
-`make reference` is the search itself and runs outside the main job: it balances zo_inv_1 at every listed nfet length and runs zo_majn_1's feasibility phase under each, one length a job (`JOBS=N`, default all cores), and writes zo_inv_1's decision into `build/sizing/` and the traces into `build/size/zo_inv_1/`. It prints its evaluations and wall time (112 evaluations in 677 s on 2 cores for the committed trace). `make update-views` then commits the decision and the traces (`doc/traces/`). The main job never searches.
+`make reference size` is the full search and runs outside the main job. `make reference` balances zo_inv_1 at every listed nfet length and runs zo_majn_1's feasibility phase under each, one length a job (`JOBS=N`, default all cores), and writes zo_inv_1's decision into `build/sizing/` and the traces into `build/size/zo_inv_1/`. `make size` then searches every other library cell under that reference, one cell a job, and writes its decision into `build/sizing/` and its trace into `build/size/CELL/`. Both print their evaluations and wall time. `make update-views` then commits the decisions and the traces (`doc/traces/`). A change to a topology, `config/`, the code under `zonal/` or the model subsets makes the committed decisions stale, and the main job's replay refuses them with a message that names `make reference size`. The main job searches only the test cell.
 
 Every step of the main job is a file target made from its own sources (topology, decision, `config/`, the code under `zonal/` that makes it, the model subset), per cell and corner, and independent cells and corners run side by side on every core unless `-j` says otherwise. A second `make` with nothing changed runs no tool, a change to one cell's topology or decision rebuilds that cell's views, netlist and Liberty and the fo4 bench, and `make test` after `make` starts at the unit tests. Each cell is drawn into an empty folder of its own under `build/draw/`, and `build/views/mag` is put together from the current cells' folders, so a redrawn cell leaves no device subcells behind.
 
@@ -32,7 +32,7 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 | `cells/` | topology files, read by a safe interpreter |
 | `config/` | row template, cost weights, corners and characterisation tables |
 | `zonal/` | the Tcl packages, the layout generator's steps under `zonal/layout/` and the Magic batch scripts under `zonal/magic/` |
-| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `verilog`, `models`, `liberty`, `bench`, `lengths`, `balance`, `reference`) and `setup` |
+| `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `merge`, `verilog`, `models`, `liberty`, `bench`, `lengths`, `balance`, `reference`, `size`, `replay`) and `setup` |
 | `benches/` | the fo4 bench (generated), the threshold and off-nfet benches, and the input-energy study |
 | `views/` | committed sizing decisions, views and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
