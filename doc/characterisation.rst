@@ -70,8 +70,8 @@ rows of the design review record that give their reasons.
 Options                           Used by                         Record
 ================================  ==============================  =============
 gmin=1e-16 abstol=1e-15           every deck, the sizing loop's   rows R9, B5
-                                  included, and signoff's [spice]
-                                  (signoff/zonal.toml)
+                                  included, and signoff's
+                                  [spice] (signoff/zonal.toml)
 reltol=1e-4 trtol=1 chgtol=1e-17  the characteriser, in addition  row D3
 ================================  ==============================  =============
 
@@ -127,6 +127,14 @@ and extracted wiring, divided by the stage's drive multiple). The output
 bound is read from a second reference copy in the cells' own window, because
 the same circuit measured in another window differed by time step alone
 (design review record, row K3).
+
+A node that an open transmission gate joins to the switching input follows
+that input's own ramp, so it is not timed in that vector. The mux's node m
+is therefore held to its bound only where S switches, when the gate opens
+onto a data input held at its level and that source pulls m through the gate.
+Its edges when A0 or A1 ramps belong to the data input's driver, and the
+delay through the gate is paid in the cost, whose inputs come through a
+zo_inv_1 (design review record, row G3).
 
 The input-energy study reads PDK_ROOT from the environment and must be run
 from benches/study, because ngspice takes its .spiceinit (one thread) from the

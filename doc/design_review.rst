@@ -397,3 +397,44 @@ T6   The shift search planned 24,510 plans     low       Shifts that give the sa
      for one o22ai, 57 s a draw.                         tracks are planned once a width.    ``random_1`` (2 s a draw).
 T7   This record had grown to 1,206 lines.     low       One table per review.               This record.
 ===  ========================================  ========  ==================================  ================================
+
+14. Review of the inner stages and transmission gates
+=====================================================
+
+One review worked the generator changes for zo_xor2b_1 and zo_mux2ib_1
+before they were built: the layout procedures of the generator replayed in
+tclsh with finger outlines from the pitches of the layout notes, and
+schematic ngspice runs at ss. Its findings, and those made while trying its
+fixes, are listed below.
+
+===  ========================================  ========  ==================================  ================================
+#    Failing case                              Severity  Fix                                 Test or run
+===  ========================================  ========  ==================================  ================================
+G1   zo_mux2ib_1 at its start sizes: all 24    high      None yet. Nets in both bands on     ``cell:zo_mux2ib_1``.
+     orders are refused. With the gates                  either p track, and each band
+     paired on sb and S, A0 and A1 cross                 direction's own alignments, still
+     each other around m, and the via stacks             drew no order (first refusal: no
+     of S and sb take the room beside their              room for A0's crossing, after
+     contacts.                                           9 minutes).
+G2   zo_xor2b_1 at its start sizes: all 70     high      None yet. With either p track for   ``cell:zo_xor2b_1``.
+     orders are refused, for no free met1                every set of nets in both bands,
+     track for x or nd, or no met2 level.                one order drew, 11.50 um wide in
+                                                         5 min 46 s, and signoff's lvs
+                                                         found x and nd shorted to Y. With
+                                                         inner bars kept off the outer
+                                                         verticals, none drew in 12 min.
+G3   The ramp on A0 drives m through the open  high      m is timed where S opens the gate   ``bench-vectors-5``,
+     gate, and m falls in 2484 ps against a              onto a data input held at its       ``bench-drive-10`` and
+     508 ps bound at ss. m can never be                  level, which then pulls m through   ``bench-drive-11``.
+     faster than its own input ramp.                     the gate. An edge of a data input
+                                                         passed through an open gate is the
+                                                         input driver's, and the cost pays
+                                                         its delay.
+G4   A strip pin of A0 or A1 can lie under     medium    None yet. Other nets' met1 keeps    ``cell:zo_mux2ib_1``; the
+     another net's met1 bar, as the gate-row             off a strip pin's track, as off an  access test once the mux is
+     join did in DRT-0073.                               input pad's.                        drawn.
+G5   An XOR whose stacks take half the         medium    None. Scaled stacks are not         Listed miss ``bench-drive-9``.
+     reference's nfet length and twice its               reference strength, because x       In ``bench-drive-8`` the
+     pfet width falls at x 1.56 times its                also carries its own pfet drains.   minimum XOR's x rises 2.8
+     bound at tt.                                                                            times its bound.
+===  ========================================  ========  ==================================  ================================

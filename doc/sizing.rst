@@ -336,6 +336,13 @@ reference        107          1353 s        1305 s
 size zo_majn_1   80           5277 s        5327 s
 ===============  ===========  ============  ============
 
+The code under zonal/ then changed (the drive rule of a transmission-gate node
+and the topology reader's refusals, design review record, row G3), and ``make
+reference size`` ran once more in a fresh copy of the tree on 8 cores: the
+reference in 454 s on 8 jobs and zo_majn_1 in 5334 s. It wrote the same sizes
+and the same zo_majn_1 trace, and the decisions differ only in their input
+hashes. The committed traces are that run's.
+
 zo_majn_1 reached its count of 80 evaluations after six sweeps, all at the 8%
 step, so its search is unfinished and its decision is its last accepted
 point. Each step of the descent still lowered the cost: the nfet lengths

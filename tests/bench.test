@@ -96,6 +96,13 @@ test bench-vectors-2 {the inner stage's own edges are known} -body {
     list [dict get $vector before] [dict get $vector after]
 } -result {{Y 0 mid 1} {Y 1 mid 0}}
 
+test bench-vectors-5 {a node joined to the switching input by an open transmission gate is passed} -body {
+    lmap vector [zonal::bench::vectors [driveCase zo_mux_ref_case]] {
+        list [zonal::bench::Label $vector] [dict get $vector passed]
+    }
+} -result {{a0_a10s0 m} {a0_a11s0 m} {a1_a00s1 m} {a1_a01s1 m} {s_a00a10 {}} {s_a00a11 {}}\
+    {s_a01a10 {}} {s_a01a11 {}}}
+
 test bench-vectors-3 {devices that do not give the function are refused} -body {
     refusal {zonal::bench::vectors [caseTopology tests/cases/bench/wrong_function.tcl]}
 } -result {zo_wrong_case: the devices give Y = 1 for {A 0}, but its function gives 0}
@@ -345,6 +352,49 @@ test bench-drive-4 {the worst stage is picked, the inner one for rise and the ou
         [expr {[dict get $figures fall_ratio_zo_drive_min_case] == [lindex $out 1]}]
 } -result {1 1 1 1}
 
+# Row R2 on the XOR: its inner nodes nd and x against the reference driving
+# replicas of their fanout.
+proc innerWorst {figures cell} {
+    set worst 0
+    dict for {name value} $figures {
+        if {[regexp "^(rise|fall)_${cell}_.*_(nd|x)\$" $name]} {
+            set worst [expr {max($worst, $value)}]
+        }
+    }
+    return $worst
+}
+
+test bench-drive-8 {an XOR with minimum inner stages fails on an inner node} -body {
+    set figures [driveFigures zo_xor_min_case]
+    set misses [lmap miss [zonal::bench::judge $figures zo_xor_min_case] {lindex $miss 0}]
+    list [expr {"rise_ratio_zo_xor_min_case" in $misses}] \
+        [expr {[innerWorst $figures zo_xor_min_case] > 1.5}] \
+        [expr {[dict get $figures rise_ratio_zo_xor_min_case] == [innerWorst $figures zo_xor_min_case]}]
+} -result {1 1 1}
+
+test bench-drive-9 {an XOR with inner stages of reference strength meets every inner bound} -body {
+    expr {[innerWorst [driveFigures zo_xor_ref_case] zo_xor_ref_case] <= 1.0}
+} -result 1
+
+# The mux's node m is timed where S opens a gate onto a held data input, and
+# not where a data input ramps through an open gate.
+test bench-drive-10 {the mux's node m is timed on the S edges alone} -body {
+    set figures [driveFigures zo_mux_ref_case]
+    set names [dict keys [dict filter $figures key *_m]]
+    list [llength $names] [lsort -unique [lmap name $names {
+        regexp -inline {_(a0|a1|s)_} $name
+    }]]
+} -result {4 {{_s_ s}}}
+
+test bench-drive-11 {a mux with a minimum pull-up on its inverted select fails on sb} -body {
+    set figures [driveFigures zo_mux_min_case]
+    set misses [lmap miss [zonal::bench::judge $figures zo_mux_min_case] {lindex $miss 0}]
+    set worst [dict get $figures rise_ratio_zo_mux_min_case]
+    list [expr {"rise_ratio_zo_mux_min_case" in $misses}] \
+        [expr {$worst == [dict get $figures rise_zo_mux_min_case_s_a00a11_sb]}] \
+        [expr {[dict get [driveFigures zo_mux_ref_case] rise_zo_mux_ref_case_s_a00a11_sb] < 1.0}]
+} -result {1 1 1}
+
 test bench-drive-5 {the worst side state of zo_majn_1 is picked on both edges} -body {
     set topology [cellTopology zo_majn_1]
     set figures [fo4 [list $topology] {views/cdl/zo_majn_1.cdl} -detail 1]
@@ -364,12 +414,13 @@ test bench-drive-5 {the worst side state of zo_majn_1 is picked on both edges} -
 # ------------------------------------------------------------------------------
 
 test bench-cases-1 {the drive cases' schematics are what zonal writes from their topologies} -body {
-    lmap name {zo_drive_min_case zo_drive_ref_case} {
+    lmap name {zo_drive_min_case zo_drive_ref_case zo_xor_min_case zo_xor_ref_case
+            zo_mux_min_case zo_mux_ref_case} {
         set topology [caseTopology tests/cases/drive/$name.tcl]
         expr {[zonal::netlist::cdl $topology [zonal::decision::start $topology]]
             eq [readFile tests/cases/drive/$name.cdl]}
     }
-} -result {1 1}
+} -result {1 1 1 1 1 1}
 
 test bench-threshold-1 {the threshold bench prints the reference's switching threshold} -body {
     set text [zonal::bench::standalone [readFile benches/threshold.sp] [models] 25 1.8 \

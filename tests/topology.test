@@ -54,6 +54,26 @@ test topology-1.2 {zo_majn_1 reads cleanly} -body {
         [llength [dict get $cell devices]] $types [llength [dict get $cell sleep]]
 } -result {zo_majn_1 {A B C} Y 10 {nab nfet nc nfet pab pfet pc pfet} 4}
 
+test topology-1.5 {zo_xor2b_1 reads cleanly, with its two inner stages} -body {
+    set cell [zonal::topology::read cells/zo_xor2b_1.tcl $template]
+    list [dict get $cell inputs] [dict get $cell outputs] [llength [dict get $cell devices]] \
+        [dict keys [dict get $cell groups]] [dict get $cell stages] \
+        [llength [dict get $cell sleep]] [dict get $cell neighbour]
+} -result {{A B} Y 12 {ndn ndp xn xpn xps yn yp} {nd 1 x 1} 4 sky130_fd_sc_hd__xor2_1}
+
+test topology-1.6 {zo_mux2ib_1 reads cleanly, with its transmission gates} -body {
+    set cell [zonal::topology::read cells/zo_mux2ib_1.tcl $template]
+    set gates {}
+    foreach device [dict get $cell devices] {
+        if {[dict get $device source] in {A0 A1}} {
+            lappend gates [dict get $device name] [dict get $device gate]
+        }
+    }
+    list [dict get $cell inputs] [dict get $cell functions] [dict get $cell stages] $gates \
+        [llength [dict get $cell sleep]] [dict get $cell neighbour]
+} -result {{A0 A1 S} {Y !((A0&!S)|(A1&S))} {sb 1 m 1} {MN0 sb MP0 S MN1 S MP1 sb} 8\
+    sky130_fd_sc_hd__mux2i_1}
+
 test topology-1.3 {every key of the returned dict is present} -body {
     lsort [dict keys [zonal::topology::read cells/zo_inv_1.tcl $template]]
 } -result [lsort {name height drive inputs outputs functions devices groups
@@ -86,11 +106,11 @@ test topology-2.3 {groups with canonical sizes} -body {
     stackable 1 type nfet line 14} p {fingers 1 finger_width 0.665 length 0.15\
     free fingers stackable 0 type pfet line 15}}
 
-test topology-2.4 {stage, sleep in pin order, balance, neighbour, weights} -body {
+test topology-2.4 {no stage, sleep in pin order, balance, neighbour, weights} -body {
     set cell [readCase nand2.tcl]
     list [dict get $cell stages] [dict get $cell sleep] [dict get $cell balance] \
         [dict get $cell neighbour] [dict get $cell weights]
-} -result {{Y 2} {{A 0 B 1} {A 1 B 1}} 0.5 sky130_fd_sc_hd__nand2_2\
+} -result {{} {{A 0 B 1} {A 1 B 1}} 0.5 sky130_fd_sc_hd__nand2_2\
     {sleep 1 energy 0 delay 2 area 0.5}}
 
 test topology-2.5 {no parse state or interpreter is left behind} -body {
@@ -262,6 +282,29 @@ test topology-3.33 {nets that differ only in case} -body {
     readCase case_nets.tcl
 } -returnCodes error -result "$cases/case_nets.tcl:10: net N1 differs from net\
     n1 only in case"
+
+test topology-3.34 {a stage on a net that no gate reads} -body {
+    readCase stage_not_gate.tcl
+} -returnCodes error -result "$cases/stage_not_gate.tcl:17: stage n1 is the gate\
+    of no device"
+
+test topology-3.35 {a stage on the output} -body {
+    readCase stage_pin.tcl
+} -returnCodes error -result "$cases/stage_pin.tcl:15: stage Y is a pin or a\
+    rail, not an inner node"
+
+test topology-3.36 {a stage on an inner node that gates read} -body {
+    dict get [readCase stage_inner.tcl] stages
+} -result {mid 2}
+
+test topology-3.37 {a transmission gate whose two gates are one net} -body {
+    readCase gate_same.tcl
+} -returnCodes error -result "$cases/gate_same.tcl:12: devices MNT and MPT form\
+    a transmission gate whose two gates are both sb"
+
+test topology-3.38 {the same transmission gate on sb and S} -body {
+    llength [dict get [readCase gate_pair.tcl] devices]
+} -result 6
 
 # ------------------------------------------------------------------------------
 # Size limits, each side of each limit

@@ -94,7 +94,7 @@ proc zonal::bench::figures {cells {detail 0} {cost 0}} {
         lappend names voh_$cell vol_$cell rise_ratio_$cell fall_ratio_$cell
         set nodes [concat [dict get $topology outputs] [stages $topology]]
         foreach vector [vectors $topology] {
-            foreach node [Moving $vector $nodes] {
+            foreach node [Driven $vector $nodes] {
                 foreach edge {rise fall} {
                     lappend details [Detail $edge $cell $vector $node]
                 }
@@ -118,7 +118,7 @@ proc zonal::bench::edges {topology} {
     set nodes [concat [dict get $topology outputs] [stages $topology]]
     set result {}
     foreach vector [vectors $topology] {
-        foreach node [Moving $vector $nodes] {
+        foreach node [Driven $vector $nodes] {
             foreach edge {rise fall} {
                 lappend result [dict create name [Detail $edge $cell $vector $node] \
                     edge $edge node $node label [Label $vector]]
@@ -290,8 +290,14 @@ proc zonal::bench::vectors {topology} {
             }
 
             set levels {}
+            set passed $nodes
             foreach value {0 1} {
                 set values [dict merge $side [dict create $input $value]]
+                set joined [Joined $topology $values $input]
+                set passed [lmap node $passed {
+                    if {$node ni $joined} continue
+                    set node
+                }]
                 set nets [settle $topology $values]
                 set level [dict create]
                 foreach node $nodes {
@@ -313,7 +319,7 @@ proc zonal::bench::vectors {topology} {
             lassign $levels before after
             if {$before ne $after} {
                 lappend vectors [dict create input $input side $side \
-                    before $before after $after]
+                    before $before after $after passed $passed]
             }
         }
     }
@@ -321,6 +327,38 @@ proc zonal::bench::vectors {topology} {
         error "$cell: no input switches an output"
     }
     return $vectors
+}
+
+# Nets joined to NET through the devices that conduct for VALUES
+proc zonal::bench::Joined {topology values net} {
+    set known [settle $topology $values]
+    set parent [dict create]
+    foreach device [dict get $topology devices] {
+        set gate [dict get $device gate]
+        if {![dict exists $known $gate]} continue
+        set on [expr {[dict get $device type] eq "nfet" ? 1 : 0}]
+        if {[dict get $known $gate] ne $on} continue
+        Join parent [dict get $device drain] [dict get $device source]
+    }
+    set root [Root $parent $net]
+    set out {}
+    foreach device [dict get $topology devices] {
+        foreach role {drain source} {
+            set other [dict get $device $role]
+            if {[Root $parent $other] eq $root && $other ni $out} { lappend out $other }
+        }
+    }
+    return $out
+}
+
+# Stages that a vector switches and the cell itself drives.  A node that
+# only follows the switching input through an open transmission gate is that
+# input's own edge, which its driver sets and the cost's delay pays for.
+proc zonal::bench::Driven {vector nodes} {
+    return [lmap node [Moving $vector $nodes] {
+        if {[dict exists $vector passed] && $node in [dict get $vector passed]} continue
+        set node
+    }]
 }
 
 proc zonal::bench::Moving {vector nodes} {
@@ -623,7 +661,7 @@ proc zonal::bench::Cell {topology measuresName boundsName} {
                 set probe [string tolower $instance.$node]
                 set bound [string tolower ${cell}_$node]
             }
-            if {$node ni [Moving $vector $nodes]} continue
+            if {$node ni [Driven $vector $nodes]} continue
             foreach edge {rise fall} {
                 lappend measures [dict create kind edge cell $cell edge $edge \
                     probe $probe bound $bound name [Detail $edge $cell $vector $node]]

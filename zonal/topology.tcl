@@ -501,9 +501,32 @@ proc zonal::topology::Finish {store path lines limits} {
         }
     }
     foreach node [dict keys $state(stages)] {
+        set line $state(line,stage,$node)
         if {![dict exists $terminals $node]} {
-            error "$path:$state(line,stage,$node): stage $node is not a net of\
-                   the cell"
+            error "$path:$line: stage $node is not a net of the cell"
+        }
+        if {$node in $pins || $node in $rails} {
+            error "$path:$line: stage $node is a pin or a rail, not an inner node"
+        }
+        if {"gate" ni [lmap use [dict get $terminals $node] {lindex $use 1}]} {
+            error "$path:$line: stage $node is the gate of no device"
+        }
+    }
+
+    # An nfet and a pfet across the same two nets conduct for either level
+    # of a shared gate, so a transmission gate needs two gate nets.
+    foreach first $state(devices) {
+        if {[dict get $first type] ne "nfet"} continue
+        set ends [lsort [list [dict get $first drain] [dict get $first source]]]
+        if {[lindex $ends 0] in $rails || [lindex $ends 1] in $rails} continue
+        foreach second $state(devices) {
+            if {[dict get $second type] ne "pfet"} continue
+            if {[lsort [list [dict get $second drain] [dict get $second source]]] ne $ends} continue
+            if {[dict get $second gate] eq [dict get $first gate]} {
+                error "$path:[dict get $second line]: devices [dict get $first name] and\
+                       [dict get $second name] form a transmission gate whose two gates\
+                       are both [dict get $first gate]"
+            }
         }
     }
 

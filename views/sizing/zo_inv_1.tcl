@@ -10,6 +10,6 @@ size n -fingers 1 -finger_width 0.42 -length 2
 size p -fingers 1 -finger_width 0.83 -length 0.15
 input topology cells/zo_inv_1.tcl 6eca24d807a20387ac0b1d15bb6ef80a70a1fa7892de3740704ed116a303c66e
 input config config dee5997d570a6e87fdb148429af4fbb849c8a15780468f9be1ec1db82035d86a
-input loop zonal 78dca284190998b4f5bff9c6393d0eb3ba0191db040c9ba38239bc01695de1cb
+input loop zonal 26a2eb1886bf3f4e8f12e0bf413fb3291a2b49f8c1f50499e015df346601dcba
 input models build/models e53bf627a8b98381c78fa22986fd69413ed381b94cbe0308959d24e96d79e3f1
 input reference cells/zo_majn_1.tcl d324ad742222cc97b86dc0fb08c3ae92a0ccc572ca9f67163bc4968bc8101f47

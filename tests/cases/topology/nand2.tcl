@@ -14,7 +14,6 @@ device MP2 pfet Y  B VPWR -group p
 group n -fingers 2 -finger_width 0.42  -length 0.15 -free {fingers width} -stackable
 group p -fingers 1 -finger_width 0.665 -length 0.150 -free {fingers}
 
-stage Y -drive 2
 sleep {B 1 A 0} {A 1 B 1}
 balance 0.50
 neighbour sky130_fd_sc_hd__nand2_2

@@ -10,6 +10,6 @@ size n -fingers 1 -finger_width 0.42 -length 0.15
 size p -fingers 2 -finger_width 0.7 -length 0.15
 input topology tests/cases/search/zo_invs_case.tcl ac07fccb25f781c88c665f6e1d8b5779ba149374ef1bb31081914cb3894fe569
 input config config dee5997d570a6e87fdb148429af4fbb849c8a15780468f9be1ec1db82035d86a
-input loop zonal 78dca284190998b4f5bff9c6393d0eb3ba0191db040c9ba38239bc01695de1cb
+input loop zonal 26a2eb1886bf3f4e8f12e0bf413fb3291a2b49f8c1f50499e015df346601dcba
 input models build/models e53bf627a8b98381c78fa22986fd69413ed381b94cbe0308959d24e96d79e3f1
-input reference build/sizing/zo_inv_1.tcl 4e0f0350339ffa31b2510c63cb72bbc2337bc612040511d9d8cdb6235c2aaade
+input reference build/sizing/zo_inv_1.tcl 9433f00cf9e480d8622020a48880be193943f87df497857b33aa48ad0fbab628

@@ -29,7 +29,7 @@ The flow needs Tcl 8.6 with tcltest, GNU Make, Magic with the sky130A set-up und
 
 | Folder | Contents |
 |---|---|
-| `cells/` | topology files, read by a safe interpreter |
+| `cells/` | topology files, read by a safe interpreter; zo_xor2b_1 and zo_mux2ib_1 are not drawn yet (`signoff/pending`) |
 | `config/` | row template, cost weights, corners and characterisation tables |
 | `zonal/` | the Tcl packages, the layout generator's steps under `zonal/layout/` and the Magic batch scripts under `zonal/magic/` |
 | `bin/` | the `zonal` command (`start`, `draw`, `export`, `cdl`, `merge`, `verilog`, `models`, `liberty`, `bench`, `lengths`, `balance`, `reference`, `size`, `replay`) and `setup` |
