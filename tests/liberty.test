@@ -137,23 +137,6 @@ test liberty-2.4 {side states of an XOR input switch the output both ways} -body
     zonal::liberty::sideStates {inputs {A B} functions {Y {A^B}}} A Y
 } -result {{side {B 0} follows 1} {side {B 1} follows 0}}
 
-test liberty-2.6 {the mux's data inputs are negative unate and its select is not unate} -body {
-    set mux [zonal::topology::read cells/zo_mux2ib_1.tcl $template]
-    list [lmap input {A0 A1 S} {zonal::liberty::sense $mux $input Y}] \
-        [lmap state [zonal::liberty::sideStates $mux S Y] {
-            list [zonal::liberty::when [dict get $state side]] [dict get $state follows]
-        }] \
-        [lmap state [zonal::liberty::sideStates $mux A0 Y] {
-            zonal::liberty::when [dict get $state side]
-        }]
-} -result {{negative_unate negative_unate non_unate} {{!A0&A1 0} {A0&!A1 1}} {!A1&!S A1&!S}}
-
-test liberty-2.7 {the XOR of the library switches Y both ways from either input} -body {
-    set xor [zonal::topology::read cells/zo_xor2b_1.tcl $template]
-    list [lmap input {A B} {zonal::liberty::sense $xor $input Y}] \
-        [lmap state [zonal::liberty::sideStates $xor B Y] {dict get $state follows}]
-} -result {{non_unate non_unate} {1 0}}
-
 test liberty-2.5 {when strings in the kit's form} -body {
     lmap values [zonal::liberty::assignments {A B}] {zonal::liberty::when $values}
 } -result {!A&!B !A&B A&!B A&B}
@@ -167,6 +150,23 @@ test liberty-2.6 {operating condition names} -body {
 test liberty-2.7 {a supply off the 10 mV grid} -body {
     zonal::liberty::conditionName {process tt vdd 1.805 temp 25}
 } -returnCodes error -result "vdd 1.805 is not a whole number of 10 mV steps"
+
+test liberty-2.8 {the mux's data inputs are negative unate and its select is not unate} -body {
+    set mux [zonal::topology::read cells/zo_mux2ib_1.tcl $template]
+    list [lmap input {A0 A1 S} {zonal::liberty::sense $mux $input Y}] \
+        [lmap state [zonal::liberty::sideStates $mux S Y] {
+            list [zonal::liberty::when [dict get $state side]] [dict get $state follows]
+        }] \
+        [lmap state [zonal::liberty::sideStates $mux A0 Y] {
+            zonal::liberty::when [dict get $state side]
+        }]
+} -result {{negative_unate negative_unate non_unate} {{!A0&A1 0} {A0&!A1 1}} {!A1&!S A1&!S}}
+
+test liberty-2.9 {the XOR of the library switches Y both ways from either input} -body {
+    set xor [zonal::topology::read cells/zo_xor2b_1.tcl $template]
+    list [lmap input {A B} {zonal::liberty::sense $xor $input Y}] \
+        [lmap state [zonal::liberty::sideStates $xor B Y] {dict get $state follows}]
+} -result {{non_unate non_unate} {1 0}}
 
 # ------------------------------------------------------------------------------
 # Slowest side state
