@@ -120,13 +120,13 @@ input energy   benches/study/input_energy.sp      the input load that an ideal
 Every input of the fo4 bench is a straight ramp whose rise and fall times are
 the reference's own FO4 output transitions at that corner, found as a fixed
 point within 1% in at most five iterations. Each output drives 4 x drive
-copies of zo_inv_1 on a supply of their own. A stage's ratio is its 20 to 80%
-transition over that of the reference driving an equal load in the same
-session (the output's FO4 load, or a replica of an inner node's fanout gates
-and extracted wiring, divided by the stage's drive multiple). The output
-bound is read from a second reference copy in the cells' own window, because
-the same circuit measured in another window differed by time step alone
-(design review record, row K3).
+copies of zo_inv_1 on a supply of their own, whose outputs are left open. A
+stage's ratio is its 20 to 80% transition over that of the reference driving
+an equal load in the same session (the output's FO4 load, or a replica of an
+inner node's fanout gates and extracted wiring, divided by the stage's drive
+multiple). The output bound is read from a second reference copy in the cells'
+own window, because the same circuit measured in another window differed by
+time step alone (design review record, row K3).
 
 A node that an open transmission gate joins to the switching input follows
 that input's own ramp, so it is not timed in that vector. The mux's node m

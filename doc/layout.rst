@@ -279,10 +279,12 @@ Cell, decision                 Width, um   First generator, um  Sizes, fingers x
 =============================  ==========  ===================  ===========================
 zo_inv_1, committed            3.22                             n 1 x 0.42/2.0, p 1 x 0.83/0.15
 zo_inv_1, start sizes          1.84        2.30                 n 1 x 0.42/1.0, p 3 x 0.6/0.15
-zo_majn_1, committed           6.90        9.66                 n 1 x 0.5/1.0, p 1 and 3 x 0.6/0.15
+zo_majn_1, committed           9.20                             nab 1 x 0.61/0.61, nc 1 x 0.61/0.66,
+                                                                pab 3 x 0.70/0.15, pc 4 x 0.64/0.15
+zo_majn_1, start sizes         6.90        9.66                 n 1 x 0.5/1.0, p 1 and 3 x 0.6/0.15
 zo_inv_1, balanced at Ln 2.0   3.22                             n 1 x 0.42/2.0, p 2 x 0.5/0.15
 zo_majn_1, study (S1)          9.20                             n 1 x 0.53/0.15, p 4 x 0.79/0.15
-zo_majn_1, nab stacked         9.66                             as committed, nab -stack 2
+zo_majn_1, nab stacked         9.66                             start sizes, nab -stack 2
 zo_majn_1, crowded             5.52                             n 3 x 0.61/0.15, p 1 and
                                                                 3 x 0.83/0.15
 zo_majn_1, sized mirror        39.56                            n 3 x 0.56 and 4 x 0.52/1.0,

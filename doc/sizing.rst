@@ -108,6 +108,10 @@ was drawn and matched, it fits the run between the block's taps, and
 signoff's drc finds nothing in it. The ratio of a
 stage is its 20 to 80% transition over the reference's into an equal load
 (the output's FO4 load, or a replica of an inner node's fanout and wiring).
+The cell and the reference are both driven by the fo4 bench's fixed-point
+ramps into that load (Characterisation, section 5). With faster input edges,
+or with the load inverters themselves loaded, zo_majn_1's rise ratio at ss is
+above 1.
 
 The cost is the weighted sum of the four terms below, each divided by the
 same term of the cell's first feasible point, with the weights of
